@@ -1,0 +1,52 @@
+amebias iip3: two tones at 2.40 and 2.42 GHz, -30 dBm each from 50 ohm
+.include spice/amebias.spice
+.include bench/fixture.spice
+
+* The kit's self-heating keeps the operating point from converging with every supply up, so this
+* bench runs isothermal at the ambient. The junctions rise by under 2 K at the bias point.
+.param bias_selft=0 stage_selft=0
+
+* SUPPLIES AND CONTROL
+VDDB vdd 0 {vdd}
+VDDD vddd 0 {vrx}
+VRX vrx 0 {vrx}
+VPD pd 0 0
+VPDH pdh 0 0
+VTM tm 0 0
+XIREF iref pdh vdd vdd iref_source
+
+* IP
+XDUT vdd vddd 0 iref pd tm rfin rfout vrx atest amebias
+VIC vrx vrxc 0
+XL vrxc rfout coil
+RAT atest 0 10Meg
+CAT atest 0 10p
+
+* TONES
+* 20 mV peak EMF a tone is -30 dBm available from 50 ohm.
+VT1 rfs1 0 dc 0 sin(0 20m 2.40g)
+VT2 rfs rfs1 dc 0 sin(0 20m 2.42g)
+RRF rfs rfin 50
+
+* IC FOR DRIFT
+* Two poles at 80 MHz strip the carriers from the collector current; the beat is fitted out.
+BIC icm 0 v=i(vic)
+RF1 icm icf1 1k
+CF1 icf1 0 2p
+RF2 icf1 icf 1k
+CF2 icf 0 2p
+
+.nodeset v(iref)=0.2 v(xdut.xl.xref.g)=0.75 v(xdut.xl.xref.pd)=2.1 v(xdut.xl.xref.gc)=0.95
++ v(xdut.xl.xref.vref)=0.2 v(xdut.xl.pa)=1.9 v(xdut.xl.pb)=2.1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(xdut.xl.xstage.base) v(icf)
+* 150 ns lets the servo take up the tones' rectified current before the 50 ns window opens; 5 ps
+* steps keep the numerical floor near -115 dBc.
+tran 5p 200n 0 5p
+wrdata iip3_tran.txt v(rfout) v(xdut.xl.xstage.base) v(icf)
+.endc
+.end

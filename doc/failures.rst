@@ -1,0 +1,83 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that is now in
+the design. Figures come from schematic simulation at the corner named.
+
+Reference input amplifier had no phase margin
+---------------------------------------------
+
+The first regulated IREF input was a one-stage OTA driving the gate of the input NMOS. The stab bench
+measured 1.8 degrees at typ. The pin is a high-impedance node (the source's 1 Mohm and 1 pF and a
+drain), so the loop held two integrators, one at the pin and one at the gate. We replaced it with a
+flipped voltage follower: the pin sits at the source of MF, a low-impedance node, and the gate node
+alone sets the dominant pole. The loop now has 87 degrees at typ.
+
+Reference cascode built upside down
+-----------------------------------
+
+An intermediate version put a cascode between the pin and the mirror diode, with the pin at the
+cascode's source. The current enters at the pin, so the pin is the drain and the device turned into
+a follower; the pin rose to 3.25 V and nothing started. The flipped voltage follower above replaced
+it.
+
+Reference locked in a zero state
+--------------------------------
+
+With vref made from a copy of the mirror current, the gate of MF followed vref, and a low vref left
+the copy in triode, which kept vref low. In the whole circuit the wake bench found IC at zero after
+PD fell, while the reference alone started. vref now comes from the 3 uA that MG already carries,
+through 67 k, so it no longer depends on the loop it sets.
+
+IIP3 window opened before the servo settled
+-------------------------------------------
+
+With the window at 30 ns, the rectified collector current was still being removed by the servo. The
+fit gave an IC drift of -1.13 % across the window, whose sidebands (-54.9 dBc) land on the IM3 bins,
+and the reading was -1.38 dBm at typ. From 150 ns on the drift is under 0.01 % and the reading is
++0.75 dBm. The window now opens at 150 ns, and the drift and its sideband level are printed and held
+by a row of their own.
+
+Operating point with self-heating
+---------------------------------
+
+ngspice found no operating point for the whole circuit with every supply up while the kit's npn13G2
+self-heating was on ("The temperature limiting function received NaN"). Transients that ramp every
+supply and input from 0 V start without trouble. The benches that need an operating point (stab,
+iip3, startup) therefore set bias_selft and stage_selft to 0 and say so; the others run with
+self-heating on.
+
+Supplies and inputs at their final value at t = 0
+-------------------------------------------------
+
+With VRX, PD and the reference source's gate signal already up at t = 0 while VDD was at 0 V, the
+transient's first operating point failed on the same self-heating limit. Every supply and input now
+starts at 0 V in the transient benches.
+
+Level shifter glitch on a fast VDD ramp
+---------------------------------------
+
+With VDDD at 0 V, a 10 ns VDD ramp drove EN to 2.4 V at typ and 2.8 V at fast, because the 1.5 uA
+pull-up cannot move the internal node as fast as VDD. A 5 um by 5 um cap_cmim from that node to VDD
+now carries it along; the peak is 84 mV at fast.
+
+Synthesised outputs left unbuffered
+-----------------------------------
+
+ABC mapped en onto a bare inv_1, and its load-driven sizing gave erratic results. The synthesis
+script now splits each output port from its driver and inserts a buf_2. Yosys's check also needed
+the standard cells' directions, so the Liberty file is read with -lib.
+
+Third derivative of simulator data
+----------------------------------
+
+An 11 mV fit window found false gm3 crossings near 10 mA on data rounded to 7 digits, and a cubic
+fit over 40 mV moved the null by 1 %. amebias.null uses a quintic Savitzky-Golay fit over 21 mV and
+fails when 15 mV and 31 mV windows disagree by more than 0.5 %.
+
+Standard cells missing from the sign-off netlist
+------------------------------------------------
+
+Sign-off drops a deck's own include of the kit's standard-cell file and only brings in cells that
+the deck instantiates itself, so the synthesised ctrl netlist found no sg13g2 cells. The generated
+ctrl netlist now includes the kit's file itself.

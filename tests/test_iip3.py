@@ -1,0 +1,103 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LINEAR, CUBE = 0.0258, -0.11  # out = I0 + a1 x + a2 x^2 + a3 x^3 of the generated cases
+
+
+def cli(*arguments):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    return subprocess.run([sys.executable, "-m", "amebias.iip3", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
+
+
+def measure(case, *options):
+    run = cli("--dir", str(case), *options)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines), run.stdout
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def failure(case, *options):
+    run = cli("--dir", str(case), *options)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    return run.stderr
+
+
+def expected_im3_dbc(tone1, tone2):
+    """Worse IM3 against the mean fundamental, from the cubic term, in dB."""
+    fundamental1 = LINEAR * tone1 + CUBE * (0.75 * tone1**3 + 1.5 * tone1 * tone2**2)
+    fundamental2 = LINEAR * tone2 + CUBE * (0.75 * tone2**3 + 1.5 * tone2 * tone1**2)
+    im3 = 0.75 * abs(CUBE) * max(tone1**2 * tone2, tone1 * tone2**2)
+    return 20 * np.log10(im3) - 10 * np.log10(abs(fundamental1 * fundamental2))
+
+
+# TWO TONES
+def test_cubic_two_tone():
+    result = measure(CASES / "iip3_cubic")
+    im3 = expected_im3_dbc(0.01, 0.01)
+    assert set(result) == {"iip3_dbm", "floor_dbc", "im3_dbc", "vbase_tone_mv"}
+    assert result["im3_dbc"] == pytest.approx(im3, abs=0.05)
+    assert result["iip3_dbm"] == pytest.approx(-30 - im3 / 2, abs=0.05)
+    assert result["vbase_tone_mv"] == pytest.approx(10.0, abs=0.01)
+    assert result["floor_dbc"] < -100
+
+
+@pytest.mark.parametrize("case", ["iip3_upper", "iip3_lower"])
+def test_worse_im3_on_either_side(case):
+    result = measure(CASES / case)
+    im3 = expected_im3_dbc(0.008, 0.012)
+    assert result["im3_dbc"] == pytest.approx(im3, abs=0.05)
+    assert result["iip3_dbm"] == pytest.approx(-30 - im3 / 2, abs=0.05)
+    assert result["vbase_tone_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_available_power_option():
+    default = measure(CASES / "iip3_cubic")
+    stronger = measure(CASES / "iip3_cubic", "--pin", "-20")
+    assert stronger["iip3_dbm"] - default["iip3_dbm"] == pytest.approx(10.0, abs=1e-4)
+
+
+def test_window_start_option():
+    # The generated burst near 27 ns must spoil the floor only when the window takes it in.
+    assert measure(CASES / "iip3_cubic", "--t0", "25e-9")["floor_dbc"] > -80
+    assert "data span" in failure(CASES / "iip3_cubic", "--t0", "20e-9")
+
+
+# DRIFT
+def test_linear_ramp_drift():
+    result = measure(CASES / "iip3_drift")
+    assert result["ic_drift_pct"] == pytest.approx(0.4, abs=0.005)
+    assert result["drift_sideband_dbc"] == pytest.approx(20 * np.log10(0.004 / (2 * np.pi)), abs=0.05)
+    assert result["iip3_dbm"] == pytest.approx(measure(CASES / "iip3_cubic")["iip3_dbm"], abs=1e-6)
+
+
+# BAD INPUTS
+def test_garbled_file():
+    assert "iip3_tran.txt, line 25: 2 values under 3 columns" in failure(CASES / "iip3_garbled")
+
+
+def test_missing_file(tmp_path):
+    assert "iip3_tran.txt: file is missing" in failure(tmp_path)
+
+
+def test_time_going_back(tmp_path):
+    lines = (CASES / "iip3_cubic" / "iip3_tran.txt").read_text().splitlines()
+    lines[10], lines[11] = lines[11], lines[10]
+    (tmp_path / "iip3_tran.txt").write_text("\n".join(lines) + "\n")
+    assert "line 12: time does not increase" in failure(tmp_path)
+
+
+def test_no_run_folder():
+    run = cli()
+    assert run.returncode != 0
+    assert "SIGNOFF_DIR" in run.stderr
