@@ -29,25 +29,30 @@ build/logic/ctrl.spice: rtl/ctrl.sv syn/ctrl.ys syn/ctrl_spice.py
 
 # ANALYST RUNS
 typ: all
-	signoff sim $(CONFIG) null --corner typ
+	signoff sim $(CONFIG) null --corner typ --samples 0
 
 corners: all
-	signoff sim -j $(JOBS) $(CONFIG) null --corner typ,slow,fast
+	signoff sim -j $(JOBS) $(CONFIG) null --corner typ,slow,fast --samples 0
 
 mc: all
 	signoff sim -j $(JOBS) $(CONFIG) null --corner typ --samples 30 --seed $(SEED)
 
 wake: all
-	signoff sim $(CONFIG) wake --corner slow
+	signoff sim $(CONFIG) wake --corner slow --samples 0
 
 testmode: all
-	signoff sim $(CONFIG) atest --corner typ
+	signoff sim $(CONFIG) atest --corner typ --samples 0
 
+# Self-heating of the bias devices on, then off; the difference is recorded in doc/results.rst.
 heat: all
-	signoff sim -j $(JOBS) $(CONFIG) null null_noheat --corner typ,slow,fast
+	signoff sim -j $(JOBS) --out build/heat_on $(CONFIG) null --corner typ,slow,fast --samples 0
+	signoff sim -j $(JOBS) --out build/heat_off $(CONFIG) null --corner typ,slow,fast --samples 0 --at heat=0
 
+# IIP3 against a servo offset of -1.8 mV to +1.8 mV (IC from -15 % to +15 %), next to the DC null.
+OFFSETS := -1.8m,-1.2m,-0.6m,0,0.6m,1.2m,1.8m
 iip3-sweep: all
-	signoff sim -j $(JOBS) $(CONFIG) iip3_sweep --corner typ,slow
+	signoff sim -j $(JOBS) --out build/sweep_null $(CONFIG) null --corner typ,slow --samples 0
+	signoff sim -j $(JOBS) --out build/sweep_iip3 $(CONFIG) iip3_sweep --corner typ,slow --samples 0 --at voff=$(OFFSETS)
 
 core:
 	@echo "The core layout is not drawn yet (listed in signoff/pending)."; exit 1

@@ -2,6 +2,11 @@ amebias null: IC of the stage against the gm3 null of its DC transfer
 .include spice/amebias.spice
 .include bench/fixture.spice
 
+* SELF-HEATING
+* heat = 0 (make heat) turns off the self-heating of every bias junction.
+.param heat=1
+.param bias_selft={heat}
+
 * SUPPLIES
 * Every supply and input starts at 0 V, since the kit's self-heating has no solution at zero current
 * with a rail already up.

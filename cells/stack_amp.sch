@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1420 -330 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l47 lab=ENB}
 C {devices/lab_pin.sym} 1420 -270 0 0 {name=l48 lab=k}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=MK l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=MK l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {strong kick into INN until S rises} 1360 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 -130 0 0 {name=l49 lab=k}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=l50 lab=VDD}

@@ -1,0 +1,57 @@
+amebias iip3_sweep: two-tone IIP3 with the bias moved off its own value by a servo offset
+.include spice/amebias.spice
+.include bench/fixture.spice
+
+* The kit's self-heating keeps the operating point from converging with every supply up, so this
+* bench runs isothermal at the ambient.
+.param bias_selft=0 stage_selft=0
+
+* OFFSET
+* A source between the stage's emitters and the servo's sense input moves IC by voff over the
+* emitter drop (about 12 mV), so -1.8 mV to +1.8 mV spans -15 % to +15 %.
+.param voff=0
+
+* SUPPLIES AND CONTROL
+VDDB vdd 0 {vdd}
+VDDD vddd 0 {vrx}
+VRX vrx 0 {vrx}
+VPD pd 0 0
+VPDH pdh 0 0
+VTM tm 0 0
+XIREF iref pdh vdd vdd iref_source
+
+* IP
+XDUT vdd vddd 0 iref pd tm rfin rfout vrx atest da da db db iref ve ves amebias_loops
+VOFF ves ve {voff}
+VIC vrx vrxc 0
+XL vrxc rfout coil
+RAT atest 0 10Meg
+CAT atest 0 10p
+
+* TONES
+VT1 rfs1 0 dc 0 sin(0 20m 2.40g)
+VT2 rfs rfs1 dc 0 sin(0 20m 2.42g)
+RRF rfs rfin 50
+
+* IC FOR DRIFT
+BIC icm 0 v=i(vic)
+RF1 icm icf1 1k
+CF1 icf1 0 2p
+RF2 icf1 icf 1k
+CF2 icf 0 2p
+
+.nodeset v(iref)=0.2 v(xdut.xref.g)=0.75 v(xdut.xref.pd)=2.1 v(xdut.xref.gc)=0.95
++ v(xdut.xref.vref)=0.2 v(xdut.pa)=1.9 v(xdut.pb)=2.1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(xdut.xstage.base) v(icf) i(vic)
+op
+let ic_ma = i(vic) * 1e3
+echo "ic_ma = $&ic_ma"
+tran 5p 200n 0 5p
+wrdata iip3_tran.txt v(rfout) v(xdut.xstage.base) v(icf)
+.endc
+.end

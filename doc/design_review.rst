@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each row below is one
+of their findings, or a case from a second reading of the plan, with the failing case, its
+severity, what the design does about it, and the run that now covers it. Figures are from schematic
+simulation in the runs named, with the stack and servo cores as schematics: no layout is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - A large base decoupling capacitor charged by the servo at slow, -40 C, 3.0 V needs more
+       than 1 us to wake.
+     - critical
+     - No large capacitor in the servo loop. An npn13G2 follower drives the bases through the
+       50 ohm termination; its output carries 4.5 pF of cap_cmim as RF ground.
+     - wake bench, printing slew_us and settle_us apart: 0.34 us and 0.84 us at slow. The row
+       asks for the extracted core, which is not drawn yet (signoff/pending).
+   * - 2
+     - The bias supply current comes to about 1.0 mA at typ.
+     - critical
+     - Stack B's cancel branch is 10 R1 at I2/10, and the divider runs at a tenth of scale.
+     - supply bench at typ, printing I1, I2, IB, IBIAS and the VDDD current: idd_ma 0.749.
+   * - 3
+     - IIP3 at the DC null misses the rows: no base termination, second harmonic on the coil.
+     - critical
+     - 50 ohm rppd termination to the RF-grounded follower, a cap_cmim from the collector to VRX
+       that tunes the coil, and a low base impedance at the tone spacing.
+     - iip3 bench at the three corners, printing vbase_tone_mv: +0.60 dBm at typ, -1.25 dBm at
+       slow. make iip3-sweep records IIP3 against a bias offset of -15 % to +15 %.
+   * - 4
+     - The replica at 200 uA and 1.4 V heats by 3.2 K and biases the extraction by +6.4 %.
+     - major
+     - Not done in the first cut: the replica is diode-connected, so its VCE is its VBE (0.88 V
+       at typ), not the planned 0.5 V.
+     - make heat runs the null bench with the bias devices' self-heating on and off; its
+       difference is recorded in doc/results.rst.
+   * - 5
+     - The mismatch budget left out RE moving with the area draw and the gain of the D copies.
+     - major
+     - N = 30 and R1 = 360 ohm. The D copies are single devices of 18 to 37 um2, not yet the
+       planned common-centroid array of 400 um2 a device.
+     - bias_error_mc row (30 fixed seeds at typ) in every CI run; make mc SEED=7 recorded in
+       doc/results.rst. No run with MOS mismatch alone and no injection runs yet.
+   * - 6
+     - A cross-coupled level shifter is undefined with VDDD absent, and the bias starts with
+       TM closed.
+     - major
+     - Single-ended shifters whose weak pull-up holds EN low and TM off, with a cap_cmim so that
+       a fast VDD ramp does not lift the node.
+     - startup bench ramps VDD with VDDD up before it and then 4 us after it, at every corner.
+       The 50 us hold of VDDD and the ATEST and current checks during it are not run yet.
+   * - 7
+     - A reference kept flowing in power-down breaks the PD row; gated, its node is slow.
+     - major
+     - The bench source is a PD-gated PMOS copy whose output device leakage counts in ipd; the
+       input is a low-impedance follower with a wake-up device that dumps IREF onto the mirror
+       gate.
+     - supply bench at fast: ipd_ua 0.034. wake bench switches the source with PD.
+   * - 8
+     - A cascode gate at the emitter plus 1 V leaves VCE near 0.1 V at slow.
+     - major
+     - Diode-connected junctions everywhere in the stacks; the divider's collectors sit under
+       cascodes whose gate is a replica VGS over 1.2 V of rppd.
+     - null bench prints vce_max_v and vce_min_v: 0.41 V to 1.30 V at fast. The smallest VCE
+       is under the planned 0.5 V at fast. The crossing run at fast, hot, 3.0 V is not run yet.
+   * - 9
+     - The source's 1 Mohm at a pin near 0.8 V takes 3 to 4.5 % of IREF.
+     - minor
+     - The regulated input holds the pin near 0.24 V.
+     - atest bench prints iref_ua: 19.77 to 19.83 uA over the corners, r1_error_pct under 0.6 %.
+   * - 10
+     - The IIP3 window opens before the servo has taken up the tones' rectified current, so
+       the drift's sidebands land on the IM3 bins.
+     - major
+     - Held: with the window at 30 ns the drift was -1.13 % and the reading -1.38 dBm at typ,
+       against +0.75 dBm from 150 ns on. The window opens at 150 ns with 5 ps steps.
+     - iip3 bench prints ic_drift_pct and drift_sideband_dbc; row iip3_drift holds the sideband
+       at -80 dBc or less at every corner.
+   * - 11
+     - The regulated IREF input is a fourth loop with no phase-margin measurement.
+     - major
+     - Held: the first input, an OTA, had 1.8 degrees at typ. It is now a flipped voltage
+       follower with the dominant pole on the mirror gate.
+     - stab bench prints pm_ref_deg; row pm_ref holds it at 45 degrees or more at every corner.
+   * - 12
+     - Nothing makes the null and wake rows use the extracted core or checks its DRC and LVS.
+     - major
+     - Not built yet: the core has no layout, so every figure here is from its schematic.
+     - None yet. The drawn core, its configuration of kind analog, and the rule that null,
+       wake and stab include its extracted netlist are listed in signoff/pending.
