@@ -81,3 +81,55 @@ Standard cells missing from the sign-off netlist
 Sign-off drops a deck's own include of the kit's standard-cell file and only brings in cells that
 the deck instantiates itself, so the synthesised ctrl netlist found no sg13g2 cells. The generated
 ctrl netlist now includes the kit's file itself.
+
+Servo: PMOS bodies at VSS
+-------------------------
+
+The first servo schematic tied the PMOS bodies to VSS, which forward-biased their wells. Every PMOS
+body is now at VDD, or at its source where that matters.
+
+Servo: floating RFIN node
+-------------------------
+
+The node between the bench's DC block and the stage's own had no DC path, and DC runs stopped on a
+singular matrix. The stage now holds RFIN with 19.6 k of rppd to VSS, which loads the termination by
+0.25 %.
+
+Servo: wake held back by its own mirror
+---------------------------------------
+
+A large NMOS mirror, sized for low offset, put a pole at 3 to 5 MHz and charged slowly, and the
+Miller capacitor wound up meanwhile: wake took 0.45 to 1.4 us. The servo now uses buffered Miller
+compensation (an npn buffer feeds CC), a degenerated mirror, and a preset switch that shorts CC
+until a half-size replica of the mirror diode reports it charged. The replica trips only with MR at
+half of M3, RSR at twice RS3 and the pull-up at 70 % of MR's balanced current; these ratios must be
+kept if M3 changes. A quarter-size MR never tripped and left an offset of -4.5 mV.
+
+Servo: systematic offset from the mirror drains
+-----------------------------------------------
+
+The two mirror drains sat at different voltages, which gave -0.3 to -0.45 mV of offset against an
+emitter drop of 12 mV. RS4 is 0.6 % shorter than RS3 to cancel it (+0.003 mV at typ). Layout will
+move the drain difference, so this is a schematic-level correction.
+
+Servo: follower sink short of its ratio
+---------------------------------------
+
+A 1 um wide bias diode against a wide sink lost current to narrow-width effects (72 uA instead of
+100 uA). The sink is now 18 fingers of the diode's own geometry.
+
+Servo: follower collector at VDD
+--------------------------------
+
+With its collector at VDD, the follower's VCE was 2.1 to 2.9 V, well into the model's avalanche
+region and over the 1.5 V of the npn_vce row. The collector now goes through an NMOS whose gate
+sits one PMOS VSG above the follower base, so the VCE of QF and QC stays at 0.5 to 0.75 V. A
+diode-connected PMOS tried first as the collector drop limited the transient current, saturated the
+follower during wake and stopped one run with a time step too small.
+
+Servo: other attempts dropped
+-----------------------------
+
+A 15 uA tail pushed the input pair out of saturation at slow and the loop stuck, so the tail stays
+at 10 uA. Boosting the mirror current during preset made IC peak at 4.9 mA. A large nulling resistor
+gave a flat gain above crossover and a crossover that jumped between corners.

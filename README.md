@@ -24,7 +24,48 @@ to the same drop over R1/30 as IBIAS makes over R1.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulation of the whole circuit (every block as transistors, ctrl
+as kit standard cells). The core is not drawn yet, so rows that ask for the extracted core are met
+here on its schematic only (see signoff/pending). Figures are from the CI run, `bash .ci/run` on a
+clean clone, whose `signoff run signoff/amebias.toml` judges each row at its own corners. Figures
+marked * are corners that the row does not judge; they come from `signoff sim
+signoff/amebias.toml wake supply --corner typ,slow,fast --samples 0` on the same netlists.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| bias_error_typ, IC against the gm3 null | ±10 % | +2.87 % | | | met |
+| bias_error, every corner (extracted core asked) | ±10 % | +2.87 % | +3.46 % | +2.29 % | met on the schematic core |
+| bias_error_mc, 30 fixed seeds at typ | ±20 % | -14.28 to +16.67 % | | | met |
+| npn_vce, largest VCE | ≤ 1.5 V | 1.18 V | 1.07 V | 1.30 V | met |
+| iip3_typ, two tones at -30 dBm | ≥ 0 dBm | +0.60 dBm | | | met |
+| iip3, every corner | ≥ -5 dBm | +0.60 dBm | -1.25 dBm | +0.04 dBm | met |
+| iip3_high (stretch) | ≥ +10 dBm | +0.60 dBm | | | missed, gates nothing |
+| atest_r1, R1 read at ATEST | ±10 % | +0.60 % | +0.43 % | +0.57 % | met |
+| atest_ic_shift, IC change with TM | ±1 % | 0.000 % | 0.000 % | 0.000 % | met |
+| wake, to 2 % of final IC (extracted core asked) | ≤ 1 us at slow | 0.84 us* | 0.97 us | 0.72 us* | met on the schematic core |
+| pm_stack_a | ≥ 45° | 51.7° | 54.8° | 49.1° | met |
+| pm_stack_b | ≥ 45° | 74.2° | 77.0° | 71.2° | met |
+| pm_servo | ≥ 45° | 62.5° | 62.2° | 61.8° | met |
+| start_stack_a, ratio after a supply ramp | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
+| start_stack_b | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
+| start_servo | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
+| idd, bias supply current | ≤ 0.9 mA at typ | 0.749 mA | 0.728 mA* | 0.784 mA* | met |
+| ipd, power-down current | ≤ 1 uA at fast | 0.002 uA* | 0.001 uA* | 0.034 uA | met |
+| model_null, model against transistors | ≤ 2 pp | | | | pending: no model yet |
+| model_iip3_flat (stretch) | ≤ 3 dB | | | | not built, gates nothing |
+| logic_bench, logic_reset | 0 | | | | pending: no logic bench yet |
+| flow_slack_slow, flow_slack_fast, flow_violations | ≥ 0 ns, 0 | | | | pending: no flow run yet |
+
+The project adds two rows of its own:
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| pm_ref, regulated IREF input | ≥ 45° | 54.9° | 55.0° | 55.5° | met |
+| iip3_drift, sidebands of IC drift in the IIP3 window | ≤ -80 dBc | -85.3 dBc | -88.5 dBc | -80.5 dBc | met |
+
+The signoff verdict of this first cut is SIGNOFF OPEN: the rows and parts above marked pending are
+listed in signoff/pending. Longer records (mismatch spread, self-heating, IIP3 against bias, the
+wake-up attempts) are in doc/results.rst.
 
 ## Running it
 

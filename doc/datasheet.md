@@ -1,0 +1,51 @@
+# amebias datasheet
+
+amebias biases a 30-unit npn13G2 common-emitter stage at its third-order null, IC·Ree = VT/2, and
+contains that stage. The bias is untrimmed. It is set by two translinear stacks that measure the
+emitter resistance of a replica unit on the die, a translinear current divider, and a servo current
+mirror on the stage's emitter resistors. Performance against the specification's rows is in the
+README's results table.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 3.3 V (3.0 to 3.6) | analog supply |
+| VDDD | supply | 1.2 V (1.08 to 1.32) | supply of the control logic |
+| VSS | ground | 0 | common ground and substrate |
+| VRX | supply | 1.2 V (1.08 to 1.32) | receiver rail; the collector's 4.8 GHz shunt returns here |
+| IREF | input | 20 uA, pin near 0.24 V | reference current sunk by the IP |
+| PD | input | VDDD logic | power-down, high is off |
+| TM | input | VDDD logic | test mode, high routes V3 to ATEST while the bias runs |
+| RFIN | input | RF | stage input, DC-blocked (8.4 pF) and terminated in 50 ohm on chip |
+| RFOUT | output | RF | stage collectors, into 2 nH of Q 10 to VRX |
+| ATEST | output | analog | V3 = IREF·R1 in test mode, open otherwise; for 10 Mohm and 10 pF |
+
+## Operation
+
+- With PD low the bias starts by itself; the reference input, both stacks and the servo each carry
+  a start-up path, and IC reaches 2 % of its final value within 1 us of PD falling.
+- VDD may rise before VDDD. The level shifters hold EN low and TM off until VDDD-driven logic
+  releases them.
+- With PD high every mirror and amplifier is off, the follower's base and output are pulled to VSS,
+  and the current from VDD, VDDD and VRX is leakage only.
+- With TM high (and PD low) a transmission gate connects the top of the replica's lowest R1 segment
+  to ATEST. That segment carries I2 = 10·IREF and is a tenth of R1, so ATEST/IREF reads R1. TM has no
+  effect while PD is high.
+
+## Main values
+
+| Quantity | Value |
+|---|---|
+| Stage | 30 units of npn13G2 (Nx = 1), each with R1 of ten 36 ohm rsil segments |
+| Null current at 27 C | about 1.0 mA |
+| Replica current I2 | 10·IREF = 200 uA |
+| Stack ratio A | 10, with R = 4.6·R1 in both stacks |
+| Bias supply current | under 0.8 mA at the three corners |
+
+## Known limits of this cut
+
+- The core is not drawn; every figure is from schematic simulation.
+- IIP3 at the bias point is about 0.6 dBm at typ, because the two-tone optimum of the closed loop
+  lies more than 16 % above the DC null (doc/results.rst).
+- The replica is diode-connected, so its self-heating adds about 1.6 % of bias error.
