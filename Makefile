@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEED ?= 7
 JOBS ?= 8
 
-.PHONY: all netlist logic typ corners mc wake testmode heat iip3-sweep core test pytest signoff clean
+.PHONY: all netlist logic typ corners mc wake testmode heat iip3-sweep plots core test pytest signoff clean
 
 all: netlist logic
 
@@ -51,8 +51,12 @@ heat: all
 # IIP3 against a servo offset of -1.8 mV to +1.8 mV (IC from -15 % to +15 %), next to the DC null.
 OFFSETS := -1.8m,-1.2m,-0.6m,0,0.6m,1.2m,1.8m
 iip3-sweep: all
-	signoff sim -j $(JOBS) --out build/sweep_null $(CONFIG) null --corner typ,slow --samples 0
-	signoff sim -j $(JOBS) --out build/sweep_iip3 $(CONFIG) iip3_sweep --corner typ,slow --samples 0 --at voff=$(OFFSETS)
+	signoff sim -j $(JOBS) --out build/sweep_null $(CONFIG) null --corner typ,slow --samples 0 | tee build/iip3_sweep.log
+	signoff sim -j $(JOBS) --out build/sweep_iip3 $(CONFIG) iip3_sweep --corner typ,slow --samples 0 --at voff=$(OFFSETS) | tee -a build/iip3_sweep.log
+
+# Datasheet plots from the runs of make typ and make iip3-sweep.
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/iip3_sweep.log
 
 core:
 	@echo "The core layout is not drawn yet (listed in signoff/pending)."; exit 1

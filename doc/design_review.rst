@@ -21,7 +21,7 @@ simulation in the runs named, with the stack and servo cores as schematics: no l
      - critical
      - No large capacitor in the servo loop. An npn13G2 follower drives the bases through the
        50 ohm termination; its output carries 4.5 pF of cap_cmim as RF ground.
-     - wake bench, printing slew_us and settle_us apart: 0.34 us and 0.84 us at slow. The row
+     - wake bench, printing slew_us and settle_us apart: 0.34 us and 0.97 us at slow. The row
        asks for the extracted core, which is not drawn yet (signoff/pending).
    * - 2
      - The bias supply current comes to about 1.0 mA at typ.
@@ -75,7 +75,7 @@ simulation in the runs named, with the stack and servo cores as schematics: no l
      - The source's 1 Mohm at a pin near 0.8 V takes 3 to 4.5 % of IREF.
      - minor
      - The regulated input holds the pin near 0.24 V.
-     - atest bench prints iref_ua: 19.77 to 19.83 uA over the corners, r1_error_pct under 0.6 %.
+     - atest bench prints iref_ua: 19.77 to 19.83 uA over the corners, r1_error_pct +0.43 to +0.60 %.
    * - 10
      - The IIP3 window opens before the servo has taken up the tones' rectified current, so
        the drift's sidebands land on the IM3 bins.
@@ -89,7 +89,8 @@ simulation in the runs named, with the stack and servo cores as schematics: no l
      - major
      - Held: the first input, an OTA, had 1.8 degrees at typ. It is now a flipped voltage
        follower with the dominant pole on the mirror gate.
-     - stab bench prints pm_ref_deg; row pm_ref holds it at 45 degrees or more at every corner.
+     - stab bench prints pm_ref_deg (54.9 to 55.5 degrees); row pm_ref holds it at 45 degrees or more
+       at every corner.
    * - 12
      - Nothing makes the null and wake rows use the extracted core or checks its DRC and LVS.
      - major

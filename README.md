@@ -75,7 +75,8 @@ On a fresh machine with the tools below, two commands do all the set-up and the 
     make test    # builds everything, runs pytest and the whole sign-off (what CI runs)
 
 Other targets: `make corners`, `make mc SEED=7`, `make wake`, `make testmode`, `make heat` and
-`make iip3-sweep`. `make core` stops with a message, because the core is not drawn yet.
+`make iip3-sweep`; `make plots` redraws the datasheet's plots from the last typ and sweep runs.
+`make core` stops with a message, because the core is not drawn yet.
 
 The tools are ngspice, xschem, Yosys (with read_slang built in), signoff, GNU make, and Python 3.11
 with numpy, scipy and pytest. `.ci/run` installs make and the Python packages when they are
@@ -93,4 +94,4 @@ PASS is signed off. Rows not met yet and parts not built yet stand in signoff/pe
 | amebias/ | the product's measurement code: the gm3 null and two-tone IIP3 |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the project's configuration and the pending list |
-| doc/ | design review, results of the recorded runs, design failures |
+| doc/ | datasheet, design review, results of the recorded runs, design failures, plots |

@@ -6,6 +6,12 @@ emitter resistance of a replica unit on the die, a translinear current divider, 
 mirror on the stage's emitter resistors. Performance against the specification's rows is in the
 README's results table.
 
+![gm3 against IC of the stage's DC transfer at typ, schematic, null bench](null_typ.png)
+
+![IIP3 against bias, schematic, make iip3-sweep](iip3_sweep.png)
+
+Both plots are drawn by doc/plots.py (make plots) from the runs named in their captions.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -41,7 +47,7 @@ README's results table.
 | Null current at 27 C | about 1.0 mA |
 | Replica current I2 | 10·IREF = 200 uA |
 | Stack ratio A | 10, with R = 4.6·R1 in both stacks |
-| Bias supply current | under 0.8 mA at the three corners |
+| Bias supply current | 0.73 to 0.78 mA over the three corners (supply bench, schematic) |
 
 ## Known limits of this cut
 
