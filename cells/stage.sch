@@ -102,5 +102,16 @@ N 2600 -230 2600 -270 {lab=RFOUT}
 C {devices/lab_pin.sym} 2600 -270 0 0 {name=l31 sig_type=std_logic lab=RFOUT}
 N 2600 -170 2600 -130 {lab=VRX}
 C {devices/lab_pin.sym} 2600 -130 0 0 {name=l32 sig_type=std_logic lab=VRX}
-T {2.1 pF, tunes the 2 nH coil to 2.4 GHz,
+T {2.05 pF: best IIP3 of 35 to 38 um with the 0.1 pF wire load; tunes the 2 nH coil near 2.4 GHz,
 so RFOUT sees about 20 ohm at 4.8 GHz} 2560 -110 0 0 0.2 0.2 {}
+T {WIRE LOADS} 2900 -460 0 0 0.3 0.3 {}
+T {Estimated routing capacitance, removed once the stage is drawn.} 2900 -420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2900 -200 0 0 {name=CWB m=1 value=100f}
+C {devices/lab_pin.sym} 2900 -230 0 0 {name=lw1 lab=BASE}
+C {devices/lab_pin.sym} 2900 -170 0 0 {name=lw2 lab=VSS}
+C {devices/capa.sym} 3100 -200 0 0 {name=CWC m=1 value=100f}
+C {devices/lab_pin.sym} 3100 -230 0 0 {name=lw3 lab=RFOUT}
+C {devices/lab_pin.sym} 3100 -170 0 0 {name=lw4 lab=VSS}
+C {devices/capa.sym} 3300 -200 0 0 {name=CWE m=1 value=150f}
+C {devices/lab_pin.sym} 3300 -230 0 0 {name=lw5 lab=VE}
+C {devices/lab_pin.sym} 3300 -170 0 0 {name=lw6 lab=VSS}

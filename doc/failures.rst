@@ -133,3 +133,10 @@ Servo: other attempts dropped
 A 15 uA tail pushed the input pair out of saturation at slow and the loop stuck, so the tail stays
 at 10 uA. Boosting the mirror current during preset made IC peak at 4.9 mA. A large nulling resistor
 gave a flat gain above crossover and a crossover that jumped between corners.
+
+Collector capacitor retuned the wrong way
+-----------------------------------------
+
+With 0.1 pF of estimated wire load added at RFOUT, the collector capacitor was cut from 37 um to
+36 um square to keep the tank's resonance, and IIP3 at typ fell from +0.60 to +0.35 dBm. A sweep at
+typ gave -1.18, +0.35, +1.15 and +1.01 dBm for 35, 36, 37 and 38 um; the capacitor is back at 37 um.

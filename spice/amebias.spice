@@ -40,4 +40,21 @@ XSTAGE RFIN RFOUT VRX vb VE VSS stage
 * TEST MODE
 XTG v3 ATEST TMH TMHB VDD VSS tgate
 
+* WIRE LOADS
+* Estimated routing between the blocks, about 20 fF per 100 um of minimum metal; removed net by net
+* as blocks are drawn and extracted.
+CWEN EN VSS 60f
+CWENB ENB VSS 60f
+CWTM TMH VSS 30f
+CWTMB TMHB VSS 30f
+CWPA pa VSS 20f
+CWPB pb VSS 20f
+CWMD md VSS 20f
+CWMI mi VSS 20f
+CWIA ia1 VSS 20f
+CWIB ibias VSS 30f
+CWVB vb VSS 50f
+CWVE VE_SENSE VSS 30f
+CWV3 v3 VSS 30f
+
 .ends amebias_loops
