@@ -33,7 +33,7 @@ simulation in the runs named, with the stack and servo cores as schematics: no l
      - critical
      - 50 ohm rppd termination to the RF-grounded follower, a cap_cmim from the collector to VRX
        that tunes the coil, and a low base impedance at the tone spacing.
-     - iip3 bench at the three corners, printing vbase_tone_mv: +0.60 dBm at typ, -1.25 dBm at
+     - iip3 bench at the three corners, printing vbase_tone_mv: +1.15 dBm at typ, -1.68 dBm at
        slow. make iip3-sweep records IIP3 against a bias offset of -15 % to +15 %.
    * - 4
      - The replica at 200 uA and 1.4 V heats by 3.2 K and biases the extraction by +6.4 %.

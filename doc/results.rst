@@ -5,6 +5,11 @@ These runs are too long or too many for CI, or were run once while the first cut
 figure is from schematic simulation of the whole circuit in ngspice, on the netlists that the build
 makes from cells/ and spice/, with the corners of the locked limits.
 
+The runs below were made before the estimated wire loads were added to the top level and the
+stage. Those loads are capacitors, so the DC figures (mismatch, self-heating) do not move; the null
+bench gives the same bias errors to four digits. The wake-up, window and sweep figures may move a
+little, and the CI figures in the README are the ones with the loads.
+
 Mismatch at typical
 -------------------
 
@@ -179,7 +184,7 @@ bench it runs isothermal, which lowers IC by about 1.7 % against the self-heated
 
 IIP3 still rises at +16 %, so the two-tone optimum of the closed loop lies more than 16 % above the
 DC null. The stage alone, held at its DC null by an ideal bench source, reads +9.3 dBm at typ; with
-the servo holding it, +0.6 dBm. Two effects were found in scratch runs of the servo and stage: the
+the servo holding it, +0.6 dBm in this sweep (+1.15 dBm in the CI run, with wire loads). Two effects were found in scratch runs of the servo and stage: the
 follower with its 4.5 pF is a poor RF ground (2.9 dBm with the servo frozen, 9.2 dBm with 104.5 pF),
 and the servo follows the 20 MHz beat at VE and moves VB. Halving the servo bandwidth gave +1.5 dBm
 and slowed its wake to 0.3 us; neither change is in the design. This is the main open point for the

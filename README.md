@@ -37,15 +37,15 @@ signoff/amebias.toml wake supply --corner typ,slow,fast --samples 0` on the same
 | bias_error, every corner (extracted core asked) | ±10 % | +2.87 % | +3.46 % | +2.29 % | met on the schematic core |
 | bias_error_mc, 30 fixed seeds at typ | ±20 % | -14.28 to +16.67 % | | | met |
 | npn_vce, largest VCE | ≤ 1.5 V | 1.18 V | 1.07 V | 1.30 V | met |
-| iip3_typ, two tones at -30 dBm | ≥ 0 dBm | +0.60 dBm | | | met |
-| iip3, every corner | ≥ -5 dBm | +0.60 dBm | -1.25 dBm | +0.04 dBm | met |
-| iip3_high (stretch) | ≥ +10 dBm | +0.60 dBm | | | missed, gates nothing |
+| iip3_typ, two tones at -30 dBm | ≥ 0 dBm | +1.15 dBm | | | met |
+| iip3, every corner | ≥ -5 dBm | +1.15 dBm | -1.68 dBm | +0.67 dBm | met |
+| iip3_high (stretch) | ≥ +10 dBm | +1.15 dBm | | | missed, gates nothing |
 | atest_r1, R1 read at ATEST | ±10 % | +0.60 % | +0.43 % | +0.57 % | met |
 | atest_ic_shift, IC change with TM | ±1 % | 0.000 % | 0.000 % | 0.000 % | met |
-| wake, to 2 % of final IC (extracted core asked) | ≤ 1 us at slow | 0.84 us* | 0.97 us | 0.72 us* | met on the schematic core |
-| pm_stack_a | ≥ 45° | 51.7° | 54.8° | 49.1° | met |
-| pm_stack_b | ≥ 45° | 74.2° | 77.0° | 71.2° | met |
-| pm_servo | ≥ 45° | 62.5° | 62.2° | 61.8° | met |
+| wake, to 2 % of final IC (extracted core asked) | ≤ 1 us at slow | 0.84 us* | 0.97 us | 0.73 us* | met on the schematic core |
+| pm_stack_a | ≥ 45° | 51.6° | 54.6° | 49.0° | met |
+| pm_stack_b | ≥ 45° | 74.1° | 76.9° | 71.0° | met |
+| pm_servo | ≥ 45° | 62.4° | 62.1° | 61.7° | met |
 | start_stack_a, ratio after a supply ramp | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | start_stack_b | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | start_servo | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
@@ -61,7 +61,7 @@ The project adds two rows of its own:
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
 | pm_ref, regulated IREF input | ≥ 45° | 54.9° | 55.0° | 55.5° | met |
-| iip3_drift, sidebands of IC drift in the IIP3 window | ≤ -80 dBc | -85.3 dBc | -88.5 dBc | -80.5 dBc | met |
+| iip3_drift, sidebands of IC drift in the IIP3 window | ≤ -80 dBc | -94.8 dBc | -86.9 dBc | -82.4 dBc | met |
 
 The signoff verdict of this first cut is SIGNOFF OPEN: the rows and parts above marked pending are
 listed in signoff/pending. Longer records (mismatch spread, self-heating, IIP3 against bias, the

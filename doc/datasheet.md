@@ -8,7 +8,7 @@ README's results table.
 
 ![gm3 against IC of the stage's DC transfer at typ, schematic, null bench](null_typ.png)
 
-![IIP3 against bias, schematic, make iip3-sweep](iip3_sweep.png)
+![IIP3 against bias, schematic, make iip3-sweep before the wire loads were added](iip3_sweep.png)
 
 Both plots are drawn by doc/plots.py (make plots) from the runs named in their captions.
 
@@ -52,6 +52,6 @@ Both plots are drawn by doc/plots.py (make plots) from the runs named in their c
 ## Known limits of this cut
 
 - The core is not drawn; every figure is from schematic simulation.
-- IIP3 at the bias point is about 0.6 dBm at typ, because the two-tone optimum of the closed loop
+- IIP3 at the bias point is about 1 dBm at typ, because the two-tone optimum of the closed loop
   lies more than 16 % above the DC null (doc/results.rst).
 - The replica is diode-connected, so its self-heating adds about 1.6 % of bias error.
