@@ -1,4 +1,3 @@
-"""Draw the datasheet plots from the run folders that make typ and make iip3-sweep leave in build/."""
 import re
 import sys
 from pathlib import Path
