@@ -48,7 +48,7 @@ heat: all
 	signoff sim -j $(JOBS) --out build/heat_on $(CONFIG) null --corner typ,slow,fast --samples 0
 	signoff sim -j $(JOBS) --out build/heat_off $(CONFIG) null --corner typ,slow,fast --samples 0 --at heat=0
 
-# IIP3 against a servo offset of -1.8 mV to +1.8 mV (IC from -15 % to +15 %), next to the DC null.
+# IIP3 against a servo offset of -1.8 mV to +1.8 mV (IC about -15 % to +15 % at typ), next to the DC null.
 OFFSETS := -1.8m,-1.2m,-0.6m,0,0.6m,1.2m,1.8m
 iip3-sweep: all
 	signoff sim -j $(JOBS) --out build/sweep_null $(CONFIG) null --corner typ,slow --samples 0 | tee build/iip3_sweep.log

@@ -25,3 +25,20 @@ XN Y A VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 L1 A mid 2n
 R1 mid B 3.016
 .ends coil
+
+* TWO TONES
+* 2.40 and 2.42 GHz at 20 mV peak EMF each, -30 dBm available, behind 50 ohm.
+.subckt two_tone OUT
+VT1 t1 0 dc 0 sin(0 20m 2.40g)
+VT2 t2 t1 dc 0 sin(0 20m 2.42g)
+RS t2 OUT 50
+.ends two_tone
+
+* DRIFT FILTER
+* Two poles at 80 MHz strip the carriers from a sensed collector current; the beat is fitted out.
+.subckt lowpass2 IN OUT
+R1 IN mid 1k
+C1 mid 0 2p
+R2 mid OUT 1k
+C2 OUT 0 2p
+.ends lowpass2

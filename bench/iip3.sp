@@ -23,18 +23,11 @@ RAT atest 0 10Meg
 CAT atest 0 10p
 
 * TONES
-* 20 mV peak EMF a tone is -30 dBm available from 50 ohm.
-VT1 rfs1 0 dc 0 sin(0 20m 2.40g)
-VT2 rfs rfs1 dc 0 sin(0 20m 2.42g)
-RRF rfs rfin 50
+XTONE rfin two_tone
 
 * IC FOR DRIFT
-* Two poles at 80 MHz strip the carriers from the collector current; the beat is fitted out.
 BIC icm 0 v=i(vic)
-RF1 icm icf1 1k
-CF1 icf1 0 2p
-RF2 icf1 icf 1k
-CF2 icf 0 2p
+XLP icm icf lowpass2
 
 .nodeset v(iref)=0.2 v(xdut.xl.xref.g)=0.75 v(xdut.xl.xref.pd)=2.1 v(xdut.xl.xref.gc)=0.95
 + v(xdut.xl.xref.vref)=0.2 v(xdut.xl.pa)=1.9 v(xdut.xl.pb)=2.1

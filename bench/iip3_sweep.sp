@@ -8,7 +8,7 @@ amebias iip3_sweep: two-tone IIP3 with the bias moved off its own value by a ser
 
 * OFFSET
 * A source between the stage's emitters and the servo's sense input moves IC by voff over the
-* emitter drop (about 12 mV), so -1.8 mV to +1.8 mV spans -15 % to +15 %.
+* emitter drop (about 12 mV); -1.8 mV to +1.8 mV gave -14 % to +16 % at typ.
 .param voff=0
 
 * SUPPLIES AND CONTROL
@@ -29,16 +29,11 @@ RAT atest 0 10Meg
 CAT atest 0 10p
 
 * TONES
-VT1 rfs1 0 dc 0 sin(0 20m 2.40g)
-VT2 rfs rfs1 dc 0 sin(0 20m 2.42g)
-RRF rfs rfin 50
+XTONE rfin two_tone
 
 * IC FOR DRIFT
 BIC icm 0 v=i(vic)
-RF1 icm icf1 1k
-CF1 icf1 0 2p
-RF2 icf1 icf 1k
-CF2 icf 0 2p
+XLP icm icf lowpass2
 
 .nodeset v(iref)=0.2 v(xdut.xref.g)=0.75 v(xdut.xref.pd)=2.1 v(xdut.xref.gc)=0.95
 + v(xdut.xref.vref)=0.2 v(xdut.pa)=1.9 v(xdut.pb)=2.1
