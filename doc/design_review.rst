@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each row below is one
 of their findings, or a case from a second reading of the plan, with the failing case, its
-severity, what the design does about it, and the run that now covers it. Figures are from schematic
-simulation in the runs named, with the stack and servo cores as schematics: no layout is drawn yet.
+severity, what the design does about it, and the run that now covers it. Bench figures are from the
+CI run (bash .ci/run on a clean clone), make-target figures from the runs in doc/results.rst. All
+are schematic simulation: no layout is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -80,14 +81,14 @@ simulation in the runs named, with the stack and servo cores as schematics: no l
      - The IIP3 window opens before the servo has taken up the tones' rectified current, so
        the drift's sidebands land on the IM3 bins.
      - major
-     - Held: with the window at 30 ns the drift was -1.13 % and the reading -1.38 dBm at typ,
-       against +0.75 dBm from 150 ns on. The window opens at 150 ns with 5 ps steps.
+     - Held: in one 400 ns run at typ (doc/results.rst) the window at 30 ns saw a drift of
+       -1.13 % and read -1.38 dBm, against +0.75 dBm from 150 ns on. The window opens at 150 ns with 5 ps steps.
      - iip3 bench prints ic_drift_pct and drift_sideband_dbc; row iip3_drift holds the sideband
        at -80 dBc or less at every corner.
    * - 11
      - The regulated IREF input is a fourth loop with no phase-margin measurement.
      - major
-     - Held: the first input, an OTA, had 1.8 degrees at typ. It is now a flipped voltage
+     - Held: the first input, an OTA, had 1.8 degrees at typ in the stab bench. It is now a flipped voltage
        follower with the dominant pole on the mirror gate.
      - stab bench prints pm_ref_deg (54.9 to 55.5 degrees); row pm_ref holds it at 45 degrees or more
        at every corner.

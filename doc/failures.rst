@@ -140,3 +140,34 @@ Collector capacitor retuned the wrong way
 With 0.1 pF of estimated wire load added at RFOUT, the collector capacitor was cut from 37 um to
 36 um square to keep the tank's resonance, and IIP3 at typ fell from +0.60 to +0.35 dBm. A sweep at
 typ gave -1.18, +0.35, +1.15 and +1.01 dBm for 35, 36, 37 and 38 um; the capacitor is back at 37 um.
+
+Null sweep fixed in voltage
+---------------------------
+
+The swept stage first ramped its base drive from 0.70 to 0.85 V at every corner. At slow the null
+lies near 0.84 V and at fast near 0.71 V, so amebias.null found no crossing inside the fit margins
+and failed at both. The ramp now spans 150 mV centred on the follower's output at the bias point of
+the same run.
+
+Largest VCE read from unfilled vector entries
+---------------------------------------------
+
+The null bench built its VCE list with vector(12) and filled nine entries. ngspice's vector(n) holds
+0 to n - 1, so the unfilled entries read 9, 10 and 11 V and vce_max_v printed 11 V. The vector now
+has exactly one entry for each npn13G2 VCE it lists, the servo's two included.
+
+Self-heating switch for one stage instance
+------------------------------------------
+
+The null bench needs the swept stage isothermal while the main stage self-heats, but xschem writes
+no subcircuit parameters for a cell netlisted on its own. The npn13G2 instances of the cells take
+selft and dtemp from global parameters (bias_selft, stage_selft, stage_dtemp) set in the top level,
+and the null bench changes stage_selft and stage_dtemp with alterparam between its two transients.
+A bench that sets such a parameter from the sign-off command must use it in the deck itself, so the
+null bench maps heat onto bias_selft.
+
+Sign-off of several corners needs a schematic key
+-------------------------------------------------
+
+signoff sim with more than one corner stopped with "stage has no schematic" while the netlist key
+alone served one corner. [library] and the ctrl cell now name the built netlists as schematic too.

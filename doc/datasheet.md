@@ -44,7 +44,7 @@ Both plots are drawn by doc/plots.py (make plots) from the runs named in their c
 | Quantity | Value |
 |---|---|
 | Stage | 30 units of npn13G2 (Nx = 1), each with R1 of ten 36 ohm rsil segments |
-| Null current at 27 C | about 1.0 mA |
+| Null current at 27 C | 0.996 mA (null bench at typ, schematic) |
 | Replica current I2 | 10·IREF = 200 uA |
 | Stack ratio A | 10, with R = 4.6·R1 in both stacks |
 | Bias supply current | 0.73 to 0.78 mA over the three corners (supply bench, schematic) |
@@ -52,6 +52,7 @@ Both plots are drawn by doc/plots.py (make plots) from the runs named in their c
 ## Known limits of this cut
 
 - The core is not drawn; every figure is from schematic simulation.
-- IIP3 at the bias point is about 1 dBm at typ, because the two-tone optimum of the closed loop
+- IIP3 at the bias point is +1.15 dBm at typ (iip3 bench in the CI run, schematic), because the two-tone optimum of the closed loop
   lies more than 16 % above the DC null (doc/results.rst).
-- The replica is diode-connected, so its self-heating adds about 1.6 % of bias error.
+- The replica is diode-connected, so its self-heating adds 1.45 to 1.80 pp of bias error (make heat,
+  schematic).
