@@ -45,7 +45,7 @@ XR1S9 r1n9 0 0 rsil w=2e-6 l=9.05e-6 m=1 b=0
 .control
 set num_threads=1
 save i(vic) i(viref) v(atest) v(r1top)
-tran 10n 30u
+tran 10n 30u 0 5n uic
 meas tran ic_off avg i(vic) from=13u to=15u
 meas tran ic_on avg i(vic) from=28u to=30u
 meas tran v3 avg v(atest) from=28u to=30u

@@ -37,6 +37,10 @@ IXS 0 ls dc 0 ac 0
 
 .nodeset v(iref)=0.2 v(xdut.xref.g)=0.75 v(xdut.xref.pd)=2.1 v(xdut.xref.gc)=0.95
 + v(xdut.xref.vref)=0.2 v(xdut.pa)=1.9 v(xdut.pb)=2.1
++ v(xdut.xservo.n1)=0.95 v(xdut.xservo.d1)=1.2 v(xdut.xservo.tail)=1.4 v(xdut.xservo.out)=1.7
++ v(xdut.xservo.vbc)=1.25 v(xdut.vb)=0.82 v(xdut.xref.vgr)=1.6 v(xdut.xmul.t)=0.55 v(xdut.ia1)=1.0
++ v(xdut.xampa.n1)=1.45 v(xdut.xampa.o1)=1.45 v(xdut.xampb.n1)=1.45 v(xdut.xampb.o1)=1.45
++ v(xdut.a_l)=0.9 v(xdut.b_l)=1.05
 
 .control
 set num_threads=1

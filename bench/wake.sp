@@ -30,7 +30,7 @@ CAT atest 0 10p
 .control
 set num_threads=1
 save i(vic)
-tran 1n 15u 0 2n
+tran 1n 15u 0 2n uic
 meas tran ic_final avg i(vic) from=14u to=15u
 let band = 0.02 * ic_final
 let outside = abs(i(vic) - ic_final) gt band

@@ -10,6 +10,7 @@ T {Every R1 is ten 36 ohm rsil segments of 2 um by 9.05 um, the segment of the s
 C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=A_L}
 C {devices/iopin.sym} -300 -370 0 0 {name=p2 lab=A_R}
 C {devices/iopin.sym} -300 -340 0 0 {name=p3 lab=B_L}
+C {devices/iopin.sym} -300 -325 0 0 {name=p8 lab=B_C}
 C {devices/iopin.sym} -300 -310 0 0 {name=p4 lab=B_R0}
 C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=B_RB}
 C {devices/iopin.sym} -300 -250 0 0 {name=p6 lab=V3}
@@ -31,8 +32,8 @@ C {devices/lab_pin.sym} 280 -100 0 0 {name=l8 lab=a2}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 320 -70 0 0 {name=l10 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 800 -300 0 0 {name=QR model="npn13G2 selft=\{bias_selft\}" spiceprefix=X Nx=1}
-T {replica unit at I2} 760 -250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 -330 0 0 {name=l11 lab=B_L}
+T {replica unit at I2, collector under the cascode} 760 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 -330 0 0 {name=l11 lab=B_C}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l12 lab=B_L}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l14 lab=er}

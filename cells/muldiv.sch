@@ -19,19 +19,19 @@ C {devices/iopin.sym} -300 -250 0 0 {name=p6 lab=EN}
 C {devices/iopin.sym} -300 -220 0 0 {name=p7 lab=ENB}
 C {devices/iopin.sym} -300 -190 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MNA l=2u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {Vov 0.25 V: tail works at 0.5 V} -40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MNA l=8u w=120u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fifty 2.4 um by 8 um fingers, 960 um2: Vov 0.25 V, tail works at 0.5 V} -40 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=IA1}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=IA1}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MTL l=2u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MTL l=8u w=120u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l5 lab=t}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l6 lab=IA1}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MD l=2u w=12.88u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {0.46 I1 out of MD} 360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MD l=8u w=55.2u ng=23 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.46 I1 out of MD: 23 of the same fingers, 440 um2} 360 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l9 lab=MD}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l10 lab=IA1}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l11 lab=VSS}

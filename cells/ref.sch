@@ -14,6 +14,7 @@ T {POWER-DOWN} 3200 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=IREF}
 C {devices/iopin.sym} -300 -385 0 0 {name=p14 lab=SENSE}
 C {devices/iopin.sym} -300 -370 0 0 {name=p2 lab=I2}
+C {devices/iopin.sym} -300 -355 0 0 {name=p15 lab=BC}
 C {devices/iopin.sym} -300 -340 0 0 {name=p3 lab=IR1}
 C {devices/iopin.sym} -300 -310 0 0 {name=p4 lab=IR2}
 C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=IR046}
@@ -29,7 +30,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MIN l=4u w=40u ng=4 m=1 model=sg
 T {mirror input, 160 um2} -40 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=IREF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {4 uA: its source pole sits well above the loop's crossover} -40 -260 0 0 0.2 0.2 {}
+T {8 uA: its source pole sits well above the loop's crossover, and G charges faster at wake-up} -40 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l111 lab=G}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l112 lab=gc}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l113 lab=VSS}
@@ -40,12 +41,12 @@ C {devices/lab_pin.sym} 620 70 0 0 {name=l133 lab=IREF}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l134 lab=IREF}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l136 lab=G}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MIB l=2u w=3.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MIB l=2u w=6.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l116 lab=VDD}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l117 lab=pb}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l118 lab=G}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MIB2 l=2u w=3.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MIB2 l=2u w=6.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l120 lab=VDD}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l121 lab=pb}
@@ -61,8 +62,8 @@ C {devices/lab_pin.sym} 420 -130 0 0 {name=l127 lab=IREF}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l128 lab=nsd}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l129 lab=VSS}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l130 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 500 -100 0 0 {name=CG model=cap_cmim w=35e-6 l=35e-6 m=1 spiceprefix=X}
-T {1.8 pF: dominant pole on G} 520 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -100 0 0 {name=CG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {1.05 pF: dominant pole on G} 520 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 -130 0 0 {name=l131 lab=G}
 C {devices/lab_pin.sym} 500 -70 0 0 {name=l132 lab=VSS}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=G}
@@ -176,3 +177,32 @@ C {devices/lab_pin.sym} 3420 -330 0 0 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 3420 -300 0 0 {name=l108 lab=VDD}
 C {devices/lab_pin.sym} 3380 -300 0 0 {name=l109 lab=EN}
 C {devices/lab_pin.sym} 3420 -270 0 0 {name=l110 lab=pd}
+T {REPLICA CASCODE} 3800 -460 0 0 0.3 0.3 {}
+T {The replica's base takes I2 at the cascode's drain, so it stays a diode through MCR. Its gate is a replica VGS over 0.55 V of rppd, so the collector sits near 0.55 V at every corner whatever the threshold.} 3800 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -100 0 0 {name=MCR l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {200 uA at Vov near 0.15 V: saturated with VBE - 0.5 V across it} 3760 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3820 -130 0 0 {name=l140 lab=I2}
+C {devices/lab_pin.sym} 3780 -100 0 0 {name=l141 lab=vgr}
+C {devices/lab_pin.sym} 3820 -100 0 0 {name=l142 lab=VSS}
+C {devices/lab_pin.sym} 3820 -70 0 0 {name=l143 lab=BC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -300 0 0 {name=MRG l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10 uA, half of MP1} 3960 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4020 -330 0 0 {name=l144 lab=VDD}
+C {devices/lab_pin.sym} 4020 -300 0 0 {name=l145 lab=VDD}
+C {devices/lab_pin.sym} 3980 -300 0 0 {name=l146 lab=pd}
+C {devices/lab_pin.sym} 4020 -270 0 0 {name=l147 lab=vgr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 -100 0 0 {name=MGR l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MCR density at 10 uA} 3960 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4020 -130 0 0 {name=l148 lab=vgr}
+C {devices/lab_pin.sym} 3980 -100 0 0 {name=l149 lab=vgr}
+C {devices/lab_pin.sym} 4020 -100 0 0 {name=l150 lab=VSS}
+C {devices/lab_pin.sym} 4020 -70 0 0 {name=l151 lab=sgr}
+C {sg13g2_pr/rppd.sym} 4200 -100 0 0 {name=RGR w=0.5e-6 l=106e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {55 k: 0.55 V at 10 uA} 4220 -100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4200 -130 0 0 {name=l152 lab=sgr}
+C {devices/lab_pin.sym} 4200 -70 0 0 {name=l153 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -100 0 0 {name=MGRS l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4420 -130 0 0 {name=l154 lab=vgr}
+C {devices/lab_pin.sym} 4380 -100 0 0 {name=l155 lab=ENB}
+C {devices/lab_pin.sym} 4420 -100 0 0 {name=l156 lab=VSS}
+C {devices/lab_pin.sym} 4420 -70 0 0 {name=l157 lab=VSS}

@@ -153,33 +153,33 @@ N 1060 1450 1060 1490 {lab=VSS}
 C {devices/lab_pin.sym} 1060 1490 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {R1 for IBIAS: ten segments of 2 x 9.05 um, the same as one stage unit} -240 1530 0 0 0.2 0.2 {}
 T {INPUT FILTERS} -300 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -200 760 0 0 {name=RF1 w=1e-6 l=2.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 760 0 0 {name=RF1 w=1e-6 l=0.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -200 730 -200 690 {lab=VE}
 C {devices/lab_pin.sym} -200 690 0 0 {name=l57 sig_type=std_logic lab=VE}
 N -200 790 -200 830 {lab=G1}
 C {devices/lab_pin.sym} -200 830 0 0 {name=l58 sig_type=std_logic lab=G1}
-T {690 ohm, VE side} -240 850 0 0 0.2 0.2 {}
+T {230 ohm, VE side} -240 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 1020 0 0 {name=CF1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 N -200 990 -200 950 {lab=G1}
 C {devices/lab_pin.sym} -200 950 0 0 {name=l59 sig_type=std_logic lab=G1}
 N -200 1050 -200 1090 {lab=VSS}
 C {devices/lab_pin.sym} -200 1090 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {0.6 pF, VE side} -240 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 760 0 0 {name=RF2 w=1e-6 l=2.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 760 0 0 {name=RF2 w=1e-6 l=0.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 100 730 100 690 {lab=IBIAS}
 C {devices/lab_pin.sym} 100 690 0 0 {name=l61 sig_type=std_logic lab=IBIAS}
 N 100 790 100 830 {lab=G2}
 C {devices/lab_pin.sym} 100 830 0 0 {name=l62 sig_type=std_logic lab=G2}
-T {690 ohm, IBIAS side} 60 850 0 0 0.2 0.2 {}
+T {230 ohm, IBIAS side} 60 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1020 0 0 {name=CF2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 N 100 990 100 950 {lab=G2}
 C {devices/lab_pin.sym} 100 950 0 0 {name=l63 sig_type=std_logic lab=G2}
 N 100 1050 100 1090 {lab=VSS}
 C {devices/lab_pin.sym} 100 1090 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {0.6 pF, IBIAS side} 60 1110 0 0 0.2 0.2 {}
-T {with the gate: 150 MHz corner, matched on both inputs} -240 1140 0 0 0.2 0.2 {}
+T {with the 7 pF gate: 90 MHz corner, matched on both inputs} -240 1140 0 0 0.2 0.2 {}
 T {FIRST STAGE} 500 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 420 0 0 {name=M1 l=4u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 420 0 0 {name=M1 l=4u w=640u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 620 450 620 490 {lab=D1}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l65 sig_type=std_logic lab=D1}
 N 620 390 620 350 {lab=TAIL}
@@ -187,9 +187,9 @@ C {devices/lab_pin.sym} 620 350 0 0 {name=l66 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 580 420 0 0 {name=l67 sig_type=std_logic lab=G1}
 N 620 420 680 420 {lab=VDD}
 C {devices/lab_pin.sym} 680 420 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {640 um2 for low offset,
-VE side} 560 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 420 0 0 {name=M2 l=4u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2560 um2 in weak inversion: 0.13 mV pair
+sigma, and I/gm near 40 mV for the mirror's share, VE side} 560 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 420 0 0 {name=M2 l=4u w=640u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 450 1220 490 {lab=N1}
 C {devices/lab_pin.sym} 1220 490 0 0 {name=l69 sig_type=std_logic lab=N1}
 N 1220 390 1220 350 {lab=TAIL}
@@ -197,39 +197,38 @@ C {devices/lab_pin.sym} 1220 350 0 0 {name=l70 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1180 420 0 0 {name=l71 sig_type=std_logic lab=G2}
 N 1220 420 1280 420 {lab=VDD}
 C {devices/lab_pin.sym} 1280 420 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {640 um2 for low offset,
-IBIAS side} 1160 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 680 0 0 {name=M3 l=5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 620 650 620 610 {lab=D1}
-C {devices/lab_pin.sym} 620 610 0 0 {name=l73 sig_type=std_logic lab=D1}
+T {2560 um2, IBIAS side} 1160 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 680 0 0 {name=M3 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 620 650 620 610 {lab=X3}
+C {devices/lab_pin.sym} 620 610 0 0 {name=l73 sig_type=std_logic lab=X3}
 N 620 710 620 750 {lab=S3}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l74 sig_type=std_logic lab=S3}
 C {devices/lab_pin.sym} 580 680 0 0 {name=l75 sig_type=std_logic lab=D1}
 N 620 680 680 680 {lab=VSS}
 C {devices/lab_pin.sym} 680 680 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {40 um2 mirror diode} 560 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 680 0 0 {name=M4 l=5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1220 650 1220 610 {lab=N1}
-C {devices/lab_pin.sym} 1220 610 0 0 {name=l77 sig_type=std_logic lab=N1}
+T {64 um2: larger moves the mirror pole
+below 13 MHz} 560 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 680 0 0 {name=M4 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1220 650 1220 610 {lab=X4}
+C {devices/lab_pin.sym} 1220 610 0 0 {name=l77 sig_type=std_logic lab=X4}
 N 1220 710 1220 750 {lab=S4}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l78 sig_type=std_logic lab=S4}
 C {devices/lab_pin.sym} 1180 680 0 0 {name=l79 sig_type=std_logic lab=D1}
 N 1220 680 1280 680 {lab=VSS}
 C {devices/lab_pin.sym} 1280 680 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {40 um2 mirror output} 1160 770 0 0 0.2 0.2 {}
+T {64 um2 mirror output} 1160 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 940 0 0 {name=RS3 w=1e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 620 910 620 870 {lab=S3}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l81 sig_type=std_logic lab=S3}
 N 620 970 620 1010 {lab=VSS}
 C {devices/lab_pin.sym} 620 1010 0 0 {name=l82 sig_type=std_logic lab=VSS}
 T {31 kohm degeneration} 580 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1220 940 0 0 {name=RS4 w=1e-6 l=119.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 940 0 0 {name=RS4 w=1e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1220 910 1220 870 {lab=S4}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l83 sig_type=std_logic lab=S4}
 N 1220 970 1220 1010 {lab=VSS}
 C {devices/lab_pin.sym} 1220 1010 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {0.6 % below RS3, cancels the
-D1 to N1 drain difference} 1180 1030 0 0 0.2 0.2 {}
+T {equal to RS3} 1180 1030 0 0 0.2 0.2 {}
 T {SECOND STAGE} 1700 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 420 0 0 {name=M6 l=2u w=6.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1820 390 1820 350 {lab=OUT}
@@ -260,12 +259,12 @@ C {devices/lab_pin.sym} 2380 680 0 0 {name=l95 sig_type=std_logic lab=NB}
 N 2420 680 2480 680 {lab=VSS}
 C {devices/lab_pin.sym} 2480 680 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {5 uA buffer sink} 2360 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 420 0 0 {name=CC model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 420 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 N 3000 390 3000 350 {lab=N1}
 C {devices/lab_pin.sym} 3000 350 0 0 {name=l97 sig_type=std_logic lab=N1}
 N 3000 450 3000 490 {lab=E2}
 C {devices/lab_pin.sym} 3000 490 0 0 {name=l98 sig_type=std_logic lab=E2}
-T {0.73 pF, 4.4 MHz
+T {1.0 pF, 4 MHz
 loop crossover} 2960 510 0 0 0.2 0.2 {}
 T {PRESET} 1700 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1120 0 0 {name=MSW l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -278,7 +277,7 @@ N 1820 1120 1880 1120 {lab=VSS}
 C {devices/lab_pin.sym} 1880 1120 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {shorts CC until the
 mirror has charged} 1760 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1120 0 0 {name=MR l=5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1120 0 0 {name=MR l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2420 1090 2420 1050 {lab=PRE}
 C {devices/lab_pin.sym} 2420 1050 0 0 {name=l103 sig_type=std_logic lab=PRE}
 N 2420 1150 2420 1190 {lab=SR}
@@ -367,3 +366,36 @@ C {devices/lab_pin.sym} 4180 420 0 0 {name=l137 sig_type=std_logic lab=ENB}
 N 4220 420 4280 420 {lab=VSS}
 C {devices/lab_pin.sym} 4280 420 0 1 {name=l138 sig_type=std_logic lab=VSS}
 T {holds the follower off} 4160 510 0 0 0.2 0.2 {}
+T {MIRROR CASCODES} 500 1300 0 0 0.3 0.3 {}
+T {Equal cascodes hold the drains of M3 and M4 at the same voltage, so the mirror has no systematic offset at any corner whatever N1 does.} 500 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=M3C l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1370 0 0 {name=l220 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l221 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 620 1400 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 1430 0 0 {name=l223 sig_type=std_logic lab=X3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=M4C l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l224 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l225 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l227 sig_type=std_logic lab=X4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1600 0 0 {name=MPC l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {5 uA} 640 1600 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 1570 0 0 {name=l228 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 1600 0 0 {name=l229 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l230 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 620 1630 0 0 {name=l231 sig_type=std_logic lab=VBC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=MBC l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode VGS at 5 uA} 840 1600 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l232 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l233 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1630 0 0 {name=l235 sig_type=std_logic lab=SBC}
+C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=RBC w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {100 k: mirror drains near 0.5 V} 1020 1600 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1000 1570 0 0 {name=l236 sig_type=std_logic lab=SBC}
+C {devices/lab_pin.sym} 1000 1630 0 0 {name=l237 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=MBCS l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l238 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l239 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l241 sig_type=std_logic lab=VSS}

@@ -19,7 +19,7 @@ XLSEN en_l EN ENB VDD VSS lshift
 XLSTM tm_l TMH TMHB VDD VSS lshift
 
 * REFERENCE
-XREF IREF IREF_SENSE b_l B_R0 mi md iba ibb ibs ibc EN ENB VDD VSS ref
+XREF IREF IREF_SENSE b_l b_c B_R0 mi md iba ibb ibs ibc EN ENB VDD VSS ref
 
 * STACK A
 XAMPA A_R_SENSE a_l pa iba EN ENB VDD VSS stack_amp
@@ -30,7 +30,7 @@ XBIASA pa a_l A_R ia1 VDD VDD stack_bias
 XAMPB B_R0_SENSE b_l pb ibb EN ENB VDD VSS stack_amp
 XBIASB pb b_rb VDD VDD md VDD stack_bias
 
-XCORE a_l A_R b_l B_R0 b_rb v3 VSS core
+XCORE a_l A_R b_l b_c B_R0 b_rb v3 VSS core
 
 * CORRECTION AND OUTPUT
 XMUL ia1 md mi ibc ibias EN ENB VDD VSS muldiv
