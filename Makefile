@@ -5,9 +5,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEED ?= 7
 JOBS ?= 8
 
-.PHONY: all netlist logic typ corners mc wake testmode heat iip3-sweep plots core test pytest signoff clean
+.PHONY: all netlist logic typ corners mc crossings wake testmode heat iip3-sweep mc-split inject plots core test pytest signoff clean
 
-all: netlist logic
+all: netlist logic build/core/core_pex.spice
 
 # NETLISTS
 # Each cell is netlisted in its own folder, so parallel runs never share xschem's scratch files.
@@ -34,8 +34,11 @@ typ: all
 corners: all
 	signoff sim -j $(JOBS) $(CONFIG) null --corner typ,slow,fast --samples 0
 
+# The spread over the seeds of the swept copy's null (inull_ma) and of the bias error.
 mc: all
-	signoff sim -j $(JOBS) $(CONFIG) null --corner typ --samples 30 --seed $(SEED)
+	signoff sim -j $(JOBS) --out build/mc $(CONFIG) null --corner typ --samples 30 --seed $(SEED)
+	$(PYTHON) -m amebias.spread build/mc/spec/null inull_ma bias_error_pct >build/mc/spread.txt
+	cat build/mc/spread.txt
 
 wake: all
 	signoff sim $(CONFIG) wake --corner slow --samples 0
@@ -54,18 +57,64 @@ iip3-sweep: all
 	signoff sim -j $(JOBS) --out build/sweep_null $(CONFIG) null --corner typ,slow --samples 0 | tee build/iip3_sweep.log
 	signoff sim -j $(JOBS) --out build/sweep_iip3 $(CONFIG) iip3_sweep --corner typ,slow --samples 0 --at voff=$(OFFSETS) | tee -a build/iip3_sweep.log
 
+# Crossing corners outside CI, recorded in doc/results.rst: ss at -40 C and 3.6 V, ff at 85 C and
+# 3.0 V, then ss and ff with the passives at the other extreme. iip3 is left out for its run time.
+CROSSINGS := slow_high,fast_low,slow_bcs,fast_wcs
+crossings: all
+	bash -o pipefail -c 'signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml null supply stab startup atest wake sequence --corner $(CROSSINGS) --samples 0 | tee build/crossings.log'
+
+# Ten seeds for each device group with the other groups' mismatch swapped for plain models, then
+# DC injections at typ without mismatch. Both are recorded in doc/results.rst.
+SPLIT_GROUPS := mos,npn,passive
+SPLIT_SAMPLES := 10
+mc-split: all
+	bash -o pipefail -c 'signoff sim -j $(JOBS) --out build/mc_split $(CONFIG) null_split --corner typ --samples $(SPLIT_SAMPLES) --seed $(SEED) --at group=$(SPLIT_GROUPS) | tee build/mc_split.log'
+	$(PYTHON) -m amebias.mismatch split build/mc_split --groups $(SPLIT_GROUPS) --samples $(SPLIT_SAMPLES) >build/mc_split.txt
+	cat build/mc_split.txt
+
+inject: all
+	$(PYTHON) bench/null_variant.py --list >build/inject_targets.txt
+	bash -o pipefail -c 'signoff sim -j $(JOBS) --out build/inject $(CONFIG) null_inject --corner typ --samples 0 --at inject=$$(cat build/inject_targets.txt) | tee build/inject.log'
+	$(PYTHON) -m amebias.mismatch inject build/inject --targets $$(cat build/inject_targets.txt) >build/inject.txt
+	cat build/inject.txt
+
 # Datasheet plots from the runs of make typ and make iip3-sweep.
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py build/iip3_sweep.log
 
-core:
-	@echo "The core layout is not drawn yet (listed in signoff/pending)."; exit 1
+# CORE LAYOUT
+# Magic draws the core into build/core. make core extracts it and reruns the null bench, which
+# simulates the extracted core wherever signoff/amebias.toml gives core its layout.
+.PHONY: core-gds core-png
+core-gds: build/core/core.gds
+
+build/core/core.gds: layout/core.tcl
+	@mkdir -p build/core
+	rm -f build/core/*.mag $@
+	cd build/core && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/core.tcl </dev/null >magic.log 2>&1
+	@test -s $@ || { cat build/core/magic.log; exit 1; }
+
+# The benches simulate this netlist: Magic's extraction as signoff writes it, with the schematic's
+# self-heating switch put back on each junction so that bias_selft reaches the drawn core too.
+build/core/core_pex.spice: build/core/core.gds build/netlist/core.spice signoff/core.toml
+	signoff extract signoff/core.toml core
+	sed -E 's/^(X\S+ .* npn13g2 nx=1)$$/\1 selft={bias_selft}/' build/extracted/core.spice >$@
+	@test $$(grep -ci ' npn13g2 ' $@) -eq $$(grep -c 'selft=' $@) || { echo "core_pex: a junction kept no selft"; exit 1; }
+
+core: all
+	signoff sim $(CONFIG) null --corner typ --samples 0
+
+# doc/core_layout.png is generated here from the GDS.
+core-png: build/core/core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core_png.py -rd gds=build/core/core.gds -rd png=doc/core_layout.png
 
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/core.toml | tee build/signoff_core.log; \
+	tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

@@ -35,6 +35,10 @@ XTONE rfin two_tone
 BIC icm 0 v=i(vic)
 XLP icm icf lowpass2
 
+
+* A 1 Tohm shunt at every node lets the operating point converge at -40 C around the extracted
+* core's floating dummy nets; it draws under 4 pA a node.
+.options rshunt=1e12
 .nodeset v(iref)=0.2 v(xdut.xref.g)=0.75 v(xdut.xref.pd)=2.1 v(xdut.xref.gc)=0.95
 + v(xdut.xref.vref)=0.2 v(xdut.pa)=1.9 v(xdut.pb)=2.1
 

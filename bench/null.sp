@@ -37,6 +37,8 @@ CAT atest 0 10p
 * A second stage, base network driven from a source, collector at VRX. The ramp spans 150 mV
 * around the follower's output at the bias point, runs after the IP has settled, and is slow enough
 * to be a DC transfer (75 uV per 10 ns step).
+* XST2 draws its own mismatch, apart from the stage in XDUT, so in a mismatch run the null is that
+* of the copy. make mc prints how far it moves over the seeds.
 .param vb_low=0.70
 XST2 rfin2 c2 vrx vb2 ve2 0 stage
 RRF2 rfin2 0 50
@@ -47,17 +49,17 @@ VB2 vb2 0 pwl(0 {vb_low} 20u {vb_low} 40u {vb_low+0.15})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vic) i(vic2) v(vb2) v(rfout) v(xdut.ve) v(xdut.xl.a_l) v(xdut.xl.xcore.a2) v(xdut.xl.b_l) v(xdut.xl.xcore.er) v(xdut.b_r0) v(xdut.xl.xcore.eb) v(xdut.xl.md) v(xdut.xl.mi) v(xdut.xl.xmul.v0) v(xdut.xl.xmul.ca) v(xdut.xl.xmul.cc) v(xdut.xl.xmul.t) v(xdut.xl.xservo.vc) v(xdut.xl.xservo.e2) v(xdut.xl.vb)
+save i(vic) i(vic2) v(vb2) v(rfout) v(xdut.ve) v(xdut.xl.a_l) v(xdut.xl.xcore.a2) v(xdut.xl.b_l) v(xdut.xl.b_c) v(xdut.xl.xcore.er) v(xdut.b_r0) v(xdut.xl.xcore.eb) v(xdut.xl.md) v(xdut.xl.mi) v(xdut.xl.xmul.v0) v(xdut.xl.xmul.ca) v(xdut.xl.xmul.cc) v(xdut.xl.xmul.t) v(xdut.xl.xservo.vc) v(xdut.xl.xservo.e2) v(xdut.xl.vb) v(xdut.xl.ibias)
 
 * BIAS POINT
-tran 10n 20u
+tran 10n 20u 0 5n uic
 let n = length(time) - 1
 let ic = i(vic)[n]
 let vce_stage = v(rfout)[n] - v(xdut.ve)[n]
 let vce = vector(11)
 let vce[0] = v(xdut.xl.a_l)[n]
 let vce[1] = v(xdut.xl.xcore.a2)[n]
-let vce[2] = v(xdut.xl.b_l)[n] - v(xdut.xl.xcore.er)[n]
+let vce[2] = v(xdut.xl.b_c)[n] - v(xdut.xl.xcore.er)[n]
 let vce[3] = v(xdut.b_r0)[n] - v(xdut.xl.xcore.eb)[n]
 let vce[4] = v(xdut.xl.md)[n] - v(xdut.xl.xmul.v0)[n]
 let vce[5] = v(xdut.xl.mi)[n] - v(xdut.xl.xmul.v0)[n]
@@ -76,6 +78,12 @@ echo "ic_ma = $&ic_ma"
 echo "vce_max_v = $&vce_max"
 echo "vce_min_v = $&vce_min"
 echo "stage_dtemp_k = $&dtemp"
+
+* SERVO OFFSET
+* Input difference of the servo, stage emitters against IBIAS over R1; without mismatch it is the
+* amplifier's systematic offset.
+let servo_offset_mv = (v(xdut.ve)[n] - v(xdut.xl.ibias)[n]) * 1e3
+echo "servo_offset_mv = $&servo_offset_mv"
 let icw = ic
 wrdata ic.txt icw
 
@@ -84,7 +92,7 @@ alterparam stage_selft = 0
 alterparam stage_dtemp = $&dtemp
 alterparam vb_low = $&vb_low
 reset
-tran 10n 40u 20u
+tran 10n 40u 20u 5n uic
 linearize v(vb2) i(vic2)
 let drive = v(vb2)
 let ic2 = i(vic2)

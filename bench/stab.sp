@@ -35,6 +35,10 @@ IXR 0 lr dc 0 ac 0
 VXS ls ds dc 0 ac 0
 IXS 0 ls dc 0 ac 0
 
+
+* A 1 Tohm shunt at every node lets the operating point converge at -40 C around the extracted
+* core's floating dummy nets; it draws under 4 pA a node.
+.options rshunt=1e12
 .nodeset v(iref)=0.2 v(xdut.xref.g)=0.75 v(xdut.xref.pd)=2.1 v(xdut.xref.gc)=0.95
 + v(xdut.xref.vref)=0.2 v(xdut.pa)=1.9 v(xdut.pb)=2.1
 + v(xdut.xservo.n1)=0.95 v(xdut.xservo.d1)=1.2 v(xdut.xservo.tail)=1.4 v(xdut.xservo.out)=1.7

@@ -7,8 +7,10 @@ amebias startup: loop currents after a supply ramp from 0 V, against a started s
 .param bias_selft=0 stage_selft=0
 
 * SUPPLIES
-* The operating point sees the DC values, with every loop started by the node sets below; the
-* transients ramp VDD from 0 V with VDDD already up, and then with VDDD after it.
+* The started state is the operating point at these DC values, with every loop started by the node
+* sets below. Each transient sets the DC values to 0 V first, so that its initial point has every
+* supply at 0 V and every capacitor empty, and then ramps VDD from 0 V with VDDD already up, and
+* then with VDDD after it.
 .param vddd_delay=0 vdd_delay=1u
 VDDB vdd 0 dc {vdd} pwl(0 0 {vdd_delay} 0 {vdd_delay+2u} {vdd})
 VDDD vddd 0 dc {vrx} pwl(0 0 {vddd_delay} 0 {vddd_delay+0.5u} {vrx})
@@ -30,8 +32,16 @@ XL vrxc rfout coil
 RAT atest 0 10Meg
 CAT atest 0 10p
 
+
+* A 1 Tohm shunt at every node lets the operating point converge at -40 C around the extracted
+* core's floating dummy nets; it draws under 4 pA a node.
+.options rshunt=1e12
 .nodeset v(iref)=0.2 v(xdut.xl.xref.g)=0.75 v(xdut.xl.xref.pd)=2.1 v(xdut.xl.xref.gc)=0.95
 + v(xdut.xl.xref.vref)=0.2 v(xdut.xl.pa)=1.9 v(xdut.xl.pb)=2.1
++ v(xdut.xl.xservo.n1)=0.95 v(xdut.xl.xservo.d1)=1.2 v(xdut.xl.xservo.tail)=1.4 v(xdut.xl.xservo.out)=1.7
++ v(xdut.xl.xservo.vbc)=1.25 v(xdut.xl.vb)=0.82 v(xdut.xl.xref.vgr)=1.6 v(xdut.xl.xmul.t)=0.55 v(xdut.xl.ia1)=1.0
++ v(xdut.xl.xampa.n1)=1.45 v(xdut.xl.xampa.o1)=1.45 v(xdut.xl.xampb.n1)=1.45 v(xdut.xl.xampb.o1)=1.45
++ v(xdut.xl.a_l)=0.9 v(xdut.xl.b_l)=1.05
 
 * SEGMENT
 ISEG 0 rseg 100u
@@ -39,7 +49,7 @@ XSEG rseg 0 0 rsil w=2e-6 l=9.05e-6 m=1 b=0
 
 .control
 set num_threads=1
-save i(vic) v(rseg) v(xdut.a_r) v(xdut.xl.xcore.a2) v(xdut.xl.b_rb)
+save i(vic) v(vdd) v(vddd) v(vrx) v(rseg) v(xdut.a_r) v(xdut.xl.xcore.a2) v(xdut.xl.b_rb)
 
 * STARTED STATE
 op
@@ -53,7 +63,14 @@ echo "i1_started_ua = $&i1_op_ua"
 echo "ic_started_ma = $&ic_op_ma"
 
 * VDDD FIRST
+alter @vddb[dc]=0
+alter @vddd[dc]=0
+alter @vrx[dc]=0
 tran 10n 20u
+meas tran vdd_0 find v(vdd) at=0
+meas tran vddd_0 find v(vddd) at=0
+meas tran vrx_0 find v(vrx) at=0
+meas tran ic_0 find i(vic) at=0
 meas tran rseg_a find v(rseg) at=20u
 meas tran ar_a find v(xdut.a_r) at=20u
 meas tran a2_a find v(xdut.xl.xcore.a2) at=20u
@@ -68,7 +85,14 @@ let rc_1 = ic_a / op1.ic_op
 alterparam vddd_delay = 4u
 alterparam vdd_delay = 0
 reset
+alter @vddb[dc]=0
+alter @vddd[dc]=0
+alter @vrx[dc]=0
 tran 10n 20u
+meas tran vdd_0 find v(vdd) at=0
+meas tran vddd_0 find v(vddd) at=0
+meas tran vrx_0 find v(vrx) at=0
+meas tran ic_0 find i(vic) at=0
 meas tran rseg_b find v(rseg) at=20u
 meas tran ar_b find v(xdut.a_r) at=20u
 meas tran a2_b find v(xdut.xl.xcore.a2) at=20u
@@ -81,6 +105,29 @@ let rc_2 = ic_b / op1.ic_op
 let ra_1 = tran1.ra_1
 let rb_1 = tran1.rb_1
 let rc_1 = tran1.rc_1
+
+* INITIAL POINT
+* Each value is the larger of the two transients' at time 0.
+let vdd_initial_v = abs(vdd_0)
+if abs(tran1.vdd_0) > vdd_initial_v
+  let vdd_initial_v = abs(tran1.vdd_0)
+end
+let vddd_initial_v = abs(vddd_0)
+if abs(tran1.vddd_0) > vddd_initial_v
+  let vddd_initial_v = abs(tran1.vddd_0)
+end
+let vrx_initial_v = abs(vrx_0)
+if abs(tran1.vrx_0) > vrx_initial_v
+  let vrx_initial_v = abs(tran1.vrx_0)
+end
+let ic_initial_ua = abs(ic_0) * 1e6
+if abs(tran1.ic_0) * 1e6 > ic_initial_ua
+  let ic_initial_ua = abs(tran1.ic_0) * 1e6
+end
+echo "vdd_initial_v = $&vdd_initial_v"
+echo "vddd_initial_v = $&vddd_initial_v"
+echo "vrx_initial_v = $&vrx_initial_v"
+echo "ic_initial_ua = $&ic_initial_ua"
 
 * FIGURES
 * Each ratio is the sequence farther from 1.

@@ -57,7 +57,9 @@ are schematic simulation: no layout is drawn yet.
      - Single-ended shifters whose weak pull-up holds EN low and TM off, with a cap_cmim so that
        a fast VDD ramp does not lift the node.
      - startup bench ramps VDD with VDDD up before it and then 4 us after it, at every corner.
-       The 50 us hold of VDDD and the ATEST and current checks during it are not run yet.
+       sequence bench at slow and fast holds VDDD and then VDD at 0 V for 50 us with PD high:
+       4.3 nA and 29 nA from every supply during the hold (row seq_hold), ATEST under 0.16 mV
+       (seq_atest), and IC after each sequence at 1.000 of a normal start (seq_start).
    * - 7
      - A reference kept flowing in power-down breaks the PD row; gated, its node is slow.
      - major
@@ -71,7 +73,9 @@ are schematic simulation: no layout is drawn yet.
      - Diode-connected junctions everywhere in the stacks; the divider's collectors sit under
        cascodes whose gate is a replica VGS over 1.2 V of rppd.
      - null bench prints vce_max_v and vce_min_v: 0.41 V to 1.30 V at fast. The smallest VCE
-       is under the planned 0.5 V at fast. The crossing run at fast, hot, 3.0 V is not run yet.
+       is under the planned 0.5 V at fast. In make crossings the null bench stopped at fast,
+       hot, 3.0 V (doc/results.rst); a rerun with a 5 ns maximum step read 0.40 V to 1.30 V
+       there.
    * - 9
      - The source's 1 Mohm at a pin near 0.8 V takes 3 to 4.5 % of IREF.
      - minor
@@ -98,3 +102,20 @@ are schematic simulation: no layout is drawn yet.
      - Not built yet: the core has no layout, so every figure here is from its schematic.
      - None yet. The drawn core, its configuration of kind analog, and the rule that null,
        wake and stab include its extracted netlist are listed in signoff/pending.
+   * - 13
+     - Start-up not from zero charge: each startup transient could begin from the full-supply
+       operating point, because each supply is written dc V pwl(0 0 ...).
+     - major
+     - Each transient sets the DC value of VDD, VDDD and VRX to 0 V before it starts, and the
+       bench prints the supplies and IC at its first point. The ngspice on this machine already
+       took the PWL value at time 0 for the transient's initial point, so the ratios did not move.
+     - startup bench at every corner: vdd_initial_v, vddd_initial_v and vrx_initial_v read 0,
+       and every ratio 1.000 at typ, slow and fast and at the four corners of make crossings.
+   * - 14
+     - Swept copy's own mismatch: in the mismatch run the null is that of the second stage
+       instance, which draws its own mismatch.
+     - minor
+     - Stated in the null bench. make mc prints the mean, sigma, least and greatest of inull_ma
+       and bias_error_pct over the samples.
+     - make mc SEED=7 (doc/results.rst): the copy's null moves by 0.19 % sigma, against 5.4 %
+       for the bias error.

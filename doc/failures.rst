@@ -171,3 +171,69 @@ Sign-off of several corners needs a schematic key
 
 signoff sim with more than one corner stopped with "stage has no schematic" while the netlist key
 alone served one corner. [library] and the ctrl cell now name the built netlists as schematic too.
+
+Servo phase margin at the crossing corners
+------------------------------------------
+
+make crossings read 44.3 degrees for the servo loop at ss, -40 C with VDD at 3.6 V and 42.0 degrees
+at ss with the bcs passives, against 45.4 degrees at the slow corner. The crossover rises from 5.2
+MHz to 5.4 and 6.4 MHz while the phase there falls, so a loop that only just holds 45 degrees at
+slow cannot hold the crossings. This is not fixed yet: the loop needs more margin at slow, from a
+lower crossover or a higher second pole, and the case is listed in signoff/pending.
+
+Start-up transients stopped by the kit's self-heating
+-----------------------------------------------------
+
+With the bias junctions' self-heating on, null, supply and atest stopped with a time step too small
+0.46 us after PD falls at ff, 85 C, 3.0 V, and the null bench stopped in the same way on two of 30
+mismatch samples at typ. At ss, -40 C, 3.6 V atest found no initial operating point, because the
+self-heating received NaN with every supply at 0 V. The circuit starts in each case: the same
+decks with a 5 ns maximum step, and atest with uic as well, ran to the end in scratch reruns.
+Every supply starts at 0 V in these benches, so uic skips only an operating point whose answer
+is zero. The benches are not changed yet.
+
+Core layout: collector and base shorted to the substrate
+--------------------------------------------------------
+
+In a trial array of npn13G2 cells, a diode joined to its row's upper track by a Metal1 stub from the
+collector strip sat under a diode joined to the lower track by a stub from its base strip. Magic put
+every collector, base and the VSS ring on the substrate node, and LVS reported A_L, a2 and VSS
+shorted. Each stub alone extracted correctly, and the cause inside Magic was not isolated further.
+layout/core.tcl now places a Via1 on the strip itself and rises to the track in Metal2, so no
+Metal1 leaves the kit cell's strips.
+
+Core layout: first kit cell missing
+-----------------------------------
+
+In the same trial, the first getcell of the run placed nothing, because Magic had no box yet after
+the GDS was read ("Box tool must be present"). The script now sets a box before its first placement.
+
+Core layout: empty resistor cell
+--------------------------------
+
+The first full layout deleted the device generator's own rsil instance and renamed its cell before
+placing the array. The cell that reached the GDS was empty, and LVS found no rsil at all. The
+generator's instance is now kept as the first site of the array, and the cell is renamed after
+every site is placed.
+
+Core layout: Via1 on a resistor head
+------------------------------------
+
+The rsil generator's Metal1 over a head is 0.16 um tall in the GDS, the height of its contacts, so a
+0.19 um Via1 on it broke V1.c and V1.c1 at the 14 heads where a via lands on the bare head. Each Via1 now has a Metal1
+pad of 0.4 by 0.3 um.
+
+Core layout: stale cell in the fault's copy
+-------------------------------------------
+
+The planted layout fault is built in a copy of build/. A core_rsil.mag left there by an earlier run
+made the rename fail and Magic wrote no GDS, so the fault's build failed instead of reaching LVS.
+The script no longer writes .mag files, and make core-gds removes any before it runs Magic.
+
+Core bench: operating point at -40 C
+------------------------------------
+
+core_ptat on the extracted core took about two minutes at slow, with singular-matrix warnings and
+gmin stepping in the operating point, against 10 s at typ. A 1 Tohm shunt at every node
+(rshunt=1e12), which draws under 1 pA, brings all three corners under 3 s together, and the figure
+moves by less than 1e-4 %.

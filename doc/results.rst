@@ -37,6 +37,42 @@ alone and no injection run has been made yet, so the split between the terms is 
 A sample with the strongest start-up kick tried (2 um by 0.5 um) stopped with a time step too small
 in the replica during start-up. The kick in the design (1 um by 0.5 um) runs all 30 samples.
 
+Null of the swept copy
+----------------------
+
+The null bench finds the null on a second stage instance, which draws its own mismatch, so in a
+mismatch run each sample's null is that of the copy. ``make mc SEED=7`` now ends with the spread
+of the copy's null and of the bias error over the samples (amebias.spread). In one run on the
+current netlists, samples 70013 and 70014 stopped in the second transient with a time step too
+small about 0.5 us after PD falls, in the replica and in the divider with the bias junctions'
+self-heating on. The same two decks with a 5 ns maximum step on both transients ran to the end,
+and the table includes them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Samples
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - inull_ma
+     - 30
+     - 0.9946
+     - 0.0019
+     - 0.9911
+     - 0.9990
+   * - bias_error_pct
+     - 30
+     - +0.33
+     - 5.42
+     - -9.92
+     - +12.70
+
+The copy's null moves by 0.19 % (sigma) against 5.4 % for the bias error, so its own draw adds
+little to the spread.
+
 Self-heating of the bias devices
 --------------------------------
 
@@ -194,3 +230,224 @@ CPU time of the iip3 run
 ------------------------
 
 One iip3 run (the whole circuit, 200 ns at 5 ps steps) took 212 s of CPU at typ on this machine.
+
+Crossings
+---------
+
+``make crossings`` runs every whole-circuit bench except iip3 once at four crossing corners, on the
+schematic. The corners are defined in bench/crossings.toml, which holds no rows and is not run by
+CI: ss at -40 C with VDD at 3.6 V (slow_high), ff at 85 C with VDD at 3.0 V (fast_low), and ss and
+ff at their own temperature and supply with res, cap and hbt at the other extreme (slow_bcs,
+fast_wcs). VDDD and VRX stay at the MOS corner's value. iip3 is left out for its run time (212 s of
+CPU a run). The run took 8 minutes on three cores. Each figure is read against the specification's
+limit by hand, and the limit column gives the row's own corner where it has one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_high
+     - fast_low
+     - slow_bcs
+     - fast_wcs
+   * - null.bias_error_pct
+     - -10 to +10
+     - +1.86
+     - stopped
+     - +0.56
+     - +2.04
+   * - null.ic_ma
+     -
+     - 0.842
+     - stopped
+     - 1.095
+     - 0.926
+   * - null.inull_ma
+     -
+     - 0.827
+     - stopped
+     - 1.089
+     - 0.908
+   * - null.vce_max_v
+     - 1.5 or less
+     - 1.069
+     - stopped
+     - 1.068
+     - 1.303
+   * - null.vce_min_v
+     -
+     - 0.520
+     - stopped
+     - 0.429
+     - 0.425
+   * - null.servo_offset_mv
+     -
+     - -0.102
+     - stopped
+     - -0.109
+     - -0.130
+   * - supply.idd_ma
+     - 0.9 or less (typ)
+     - 0.784
+     - stopped
+     - 0.828
+     - 0.753
+   * - supply.ipd_ua
+     - 1 or less (fast)
+     - 0.0024
+     - stopped
+     - 0.0024
+     - 0.036
+   * - stab.pm_stack_a_deg
+     - 45 or more
+     - 66.4
+     - 53.9
+     - 59.6
+     - 59.8
+   * - stab.pm_stack_b_deg
+     - 45 or more
+     - 84.2
+     - 73.2
+     - 78.2
+     - 78.9
+   * - stab.pm_servo_deg
+     - 45 or more
+     - **44.3**
+     - 47.1
+     - **42.0**
+     - 49.2
+   * - stab.pm_ref_deg
+     - 45 or more
+     - 47.8
+     - 52.9
+     - 48.5
+     - 49.6
+   * - startup.stack_a_ratio, stack_b_ratio, servo_ratio
+     - 0.98 to 1.02
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - startup.vdd_initial_v
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+   * - atest.r1_error_pct
+     - -10 to +10
+     - stopped
+     - stopped
+     - +1.08
+     - +0.15
+   * - atest.ic_shift_pct
+     - -1 to +1
+     - stopped
+     - stopped
+     - 0.000
+     - 0.000
+   * - wake.settle_us
+     - 1 or less (slow)
+     - 0.87
+     - 0.81
+     - 0.80
+     - 0.82
+   * - sequence.hold_na
+     - 1000 or less
+     - 4.1
+     - 29.3
+     - 4.4
+     - 29.3
+   * - sequence.atest_hold_uv
+     - 1000 or less
+     - 147
+     - 124
+     - 125
+     - 151
+   * - sequence.ic_ratio
+     - 0.98 to 1.02
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+
+The servo loop misses 45 degrees at slow_high and slow_bcs. At the slow corner it has 45.4 degrees
+with its crossover at 5.2 MHz (stab bench, same netlists). The crossover moves to 5.4 MHz with VDD
+at 3.6 V and to 6.4 MHz with the bcs passives (cap_cmim 10 % and rsil 14 % under typical, IC 30 %
+higher), where the loop's phase is 1.2 and 3.4 degrees lower. The loop has too little margin at
+slow to hold the crossings, and the case is listed in signoff/pending.
+
+Three benches stopped, none of them on a failure of the circuit:
+
+- At fast_low, null, supply and atest stopped with a time step too small at 2.46 us, 0.46 us after
+  PD falls, in an npn13G2 of the core with the bias junctions' self-heating on. wake and sequence
+  start the same circuit at this corner with self-heating on. In scratch reruns with a 5 ns
+  maximum step the null bench read +0.59 % (IC 1.192 mA, VCE 0.401 V to 1.302 V), and supply read
+  idd_ma 0.807 and the same IC.
+- At slow_high, atest found no initial operating point: with every supply at 0 V and -40 C, the
+  kit's self-heating received NaN. A scratch rerun with uic and a 5 ns maximum step read
+  r1_error_pct +0.66 and an IC shift under 0.001 %, and +0.98 % at fast_low.
+
+The smallest npn13G2 VCE falls to 0.40 to 0.43 V at fast_low, slow_bcs and fast_wcs, under the
+planned 0.5 V and at the edge of the model's range.
+
+Core layout
+-----------
+
+The core is drawn by layout/core.tcl in Magic and written to build/core/core.gds by ``make
+core-gds``. Its junctions are the kit's npn13G2 cell from sg13g2_pr.gds and its R1 segments come
+from Magic's rsil generator. doc/core_layout.png is generated from that GDS by ``make core-png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Sites
+     - Contents
+   * - Stack A
+     - 13 by 10 npn13G2
+     - 8 junctions on A_L and 80 on a2, with a ring of 42 dummies around them. The 8 sit
+       point-symmetric about the array's centre.
+   * - Stack B
+     - 4 by 3 npn13G2
+     - QR and QB side by side in a ring of 10 dummies
+   * - R1 segments
+     - 25 by 11 rsil
+     - RA, RB, RC and RR, 202 segments in 9 rows of 23, with a ring of dummy segments
+
+The resistor rows are, from the bottom, RA, RB, RC, RC, the centre row, RC, RC, RB and RA. The
+centre row holds the two runs of five RR segments and the last eight RC segments, which pass through
+a shorted dummy at the array's middle site. Each row is its partner turned through 180 degrees
+about that site, so the centroids of RA, RB, RC and RR all fall on it. Every dummy npn13G2 has its collector, base
+and emitter on VSS, and every dummy segment has its two heads on one net, so LVS drops both.
+
+``signoff run signoff/core.toml`` on the layout as committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Area
+     - 167.2 um by 121.1 um, 20,242 um2
+   * - drc
+     - no violation in the kit's KLayout deck (antenna and density rules not run)
+   * - lvs
+     - 292 devices and 8 ports match the schematic
+   * - pex
+     - 1,095 fF of wiring, capacitance only
+   * - core_ptat
+     - within 5e-5 % of n VT ln(10) over 46 segments at typ, slow and fast (limit 1 %)
+   * - faults
+     - core_few_swapped caught by lvs (7 and 81 junctions against 8 and 80)
+
+core_ptat reads I1 of 37.02 uA at typ, 31.95 uA at slow and 43.02 uA at fast, with R1 at 358.6,
+319.5 and 371.6 ohm. The kit's junctions have an effective n of 1.025, 1.015 and 1.035 between the
+two current densities, so against VT ln(10) alone I1 is 2.5 %, 1.5 % and 3.5 % high. The run ended
+SIGNOFF FAIL on its lock check alone, because signoff/amebias.limits.toml differs from the locked
+copy in its first comment line.
+
+The null bench with the extracted core, from a copy of signoff/amebias.toml that gives core its
+layout, read a bias error of +1.3027 % at typ against +1.3027 % on the schematic core. It took 2
+minutes 21 seconds against 1 minute 20 seconds.
