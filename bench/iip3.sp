@@ -44,9 +44,9 @@ save v(rfout) v(xdut.xl.xstage.base) v(icf) i(vic)
 op
 let ic_ma = i(vic) * 1e3
 echo "ic_ma = $&ic_ma"
-* 150 ns lets the servo take up the tones' rectified current before the 50 ns window opens; 5 ps
+* 250 ns lets the servo take up the tones' rectified current before the 50 ns window opens; 5 ps
 * steps keep the numerical floor near -115 dBc.
-tran 5p 200n 0 5p
+tran 5p 300n 0 5p
 wrdata iip3_tran.txt v(rfout) v(xdut.xl.xstage.base) v(icf)
 .endc
 .end

@@ -50,7 +50,7 @@ save v(rfout) v(xdut.xstage.base) v(icf) i(vic)
 op
 let ic_ma = i(vic) * 1e3
 echo "ic_ma = $&ic_ma"
-tran 5p 200n 0 5p
+tran 5p 300n 0 5p
 wrdata iip3_tran.txt v(rfout) v(xdut.xstage.base) v(icf)
 .endc
 .end

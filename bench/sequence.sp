@@ -40,7 +40,7 @@ set num_threads=1
 save i(vidd) i(visrc) i(vddd) i(vrx) i(vic) v(atest)
 
 * NORMAL START
-tran 20n 13u
+tran 20n 13u 0 5n uic
 meas tran ic_normal avg i(vic) from=12u to=13u
 
 * VDD FIRST
@@ -49,7 +49,7 @@ alterparam t_vdd = 1u
 alterparam t_vddd = 52u
 alterparam t_pd = 55u
 reset
-tran 20n 65u
+tran 20n 65u 0 5n uic
 let window = (time ge 12u) * (time le 52u)
 let vdd_na = abs(i(vidd) + i(visrc)) * 1e9 * window
 let vddd_na = abs(i(vddd)) * 1e9 * window
@@ -67,7 +67,7 @@ alterparam t_vdd = 52u
 alterparam t_vddd = 1u
 alterparam t_pd = 55u
 reset
-tran 20n 65u
+tran 20n 65u 0 5n uic
 let window = (time ge 12u) * (time le 52u)
 let vdd_na = abs(i(vidd) + i(visrc)) * 1e9 * window
 let vddd_na = abs(i(vddd)) * 1e9 * window

@@ -38,7 +38,7 @@ XSEG rseg 0 0 rsil w=2e-6 l=9.05e-6 m=1 b=0
 .control
 set num_threads=1
 save i(vidd) i(visrc) i(vddd) i(vrx) i(vic) v(rseg) v(xdut.a_r) v(xdut.xl.xcore.a2) v(xdut.xl.xcore.er) v(xdut.xl.b_rb) v(xdut.xl.ibias) v(xdut.xl.mi) v(xdut.xl.xmul.v0)
-tran 10n 40u 0 5n uic
+tran 10n 40u 0 1n uic
 
 * RUNNING, AT 20 US
 meas tran idd_vdd find i(vidd) at=20u
