@@ -99,9 +99,8 @@ are schematic simulation: no layout is drawn yet.
    * - 12
      - Nothing makes the null and wake rows use the extracted core or checks its DRC and LVS.
      - major
-     - Not built yet: the core has no layout, so every figure here is from its schematic.
-     - None yet. The drawn core, its configuration of kind analog, and the rule that null,
-       wake and stab include its extracted netlist are listed in signoff/pending.
+     - layout/core.tcl draws the core; signoff/amebias.toml simulates its extraction in every bench.
+     - signoff run signoff/core.toml: DRC clean, LVS match, core_ptat row, layout fault caught
    * - 13
      - Start-up not from zero charge: each startup transient could begin from the full-supply
        operating point, because each supply is written dc V pwl(0 0 ...).
@@ -119,3 +118,41 @@ are schematic simulation: no layout is drawn yet.
        and bias_error_pct over the samples.
      - make mc SEED=7 (doc/results.rst): the copy's null moves by 0.19 % sigma, against 5.4 %
        for the bias error.
+   * - 15
+     - Mismatch spread near the row: sigma 8.0 %, worst seed +16.7 %; MOS alone 6.1 %.
+     - major
+     - Servo pair 2560 um2 in weak inversion with a cascoded 64 um2 mirror, stack amplifier pairs
+       320 um2 with degenerated mirrors, divider I1 copies 960 and 440 um2. MOS now 2.15 %; the
+       single replica and cancel junctions (npn13G2 6.1 %) dominate, so the 4 % aim is missed.
+     - make mc SEED=7 (sigma 5.24 %, -9.70 to +12.44 %), make mc-split, make inject, bias_error_mc
+       on the extracted core in every CI run
+   * - 16
+     - Wake-up margin: 0.97 us at slow against 1 us.
+     - major
+     - Replica cascode, faster reference gate (8 uA follower bias, 1.05 pF). 0.816 us on the
+       schematic and 0.814 us extracted; the 0.8 us aim is missed by 2 % after the attempts in
+       doc/results.rst.
+     - wake bench at slow on the extracted core
+   * - 17
+     - Servo offset trimmed by RS4 0.6 % short, good at one corner only.
+     - major
+     - RS4 equals RS3 and cascodes hold the mirror drains equal. The pair's own drain difference
+       leaves -0.13 to -0.15 mV, about 1 % of IC, printed at every corner.
+     - null bench prints servo_offset_mv at typ, slow and fast
+   * - 18
+     - Replica self-heating of 1.45 to 1.80 pp with the replica diode-connected.
+     - major
+     - The replica's collector sits under a cascode with its gate at a replica VGS over 0.55 V, so
+       its VCE is 0.46 to 0.54 V.
+     - null bench (vce_min_v); make heat was not rerun after the change
+   * - 19
+     - Stack A phase margin 49.0 degrees at fast.
+     - minor
+     - Left-half-plane zero (30 k) and 1.5 pF Miller after the wider pair.
+     - stab on the extracted core: 54.1 degrees at fast
+   * - 20
+     - IIP3 lost in the base network (+9.3 dBm alone, +1.15 dBm held by the servo).
+     - major
+     - Not covered yet. IIP3 now reads +0.15 dBm at typ, 0.15 dB over the row.
+     - iip3 at every corner; make iip3-spacing is not written
+

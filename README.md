@@ -24,48 +24,33 @@ to the same drop over R1/30 as IBIAS makes over R1.
 
 ## Results
 
-All figures come from schematic simulation of the whole circuit (every block as transistors, ctrl
-as kit standard cells). The core is not drawn yet, so rows that ask for the extracted core are met
-here on its schematic only (see signoff/pending). Figures are from the CI run, `bash .ci/run` on a
-clean clone, whose `signoff run signoff/amebias.toml` judges each row at its own corners. Figures
-marked * are corners that the row does not judge; they come from `signoff sim
-signoff/amebias.toml wake supply --corner typ,slow,fast --samples 0` on the same netlists.
+The core (both stacks, the replica and every R1 segment) is drawn by layout/core.tcl, and every
+bench simulates its extraction; the rest is schematic. `signoff run signoff/core.toml` passes DRC,
+LVS and its own row on the drawn core. Figures below are from `signoff run signoff/amebias.toml` on
+the extracted core, made before the last bench changes (1 ns step limit on the wake-up transients,
+uic in the sequence bench, IIP3 window at 250 ns); that run ended SIGNOFF FAIL on the items marked
+below, and the whole run has not been repeated since.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| bias_error_typ, IC against the gm3 null | ±10 % | +2.87 % | | | met |
-| bias_error, every corner (extracted core asked) | ±10 % | +2.87 % | +3.46 % | +2.29 % | met on the schematic core |
-| bias_error_mc, 30 fixed seeds at typ | ±20 % | -14.28 to +16.67 % | | | met |
-| npn_vce, largest VCE | ≤ 1.5 V | 1.18 V | 1.07 V | 1.30 V | met |
-| iip3_typ, two tones at -30 dBm | ≥ 0 dBm | +1.15 dBm | | | met |
-| iip3, every corner | ≥ -5 dBm | +1.15 dBm | -1.68 dBm | +0.67 dBm | met |
-| iip3_high (stretch) | ≥ +10 dBm | +1.15 dBm | | | missed, gates nothing |
-| atest_r1, R1 read at ATEST | ±10 % | +0.60 % | +0.43 % | +0.57 % | met |
-| atest_ic_shift, IC change with TM | ±1 % | 0.000 % | 0.000 % | 0.000 % | met |
-| wake, to 2 % of final IC (extracted core asked) | ≤ 1 us at slow | 0.84 us* | 0.97 us | 0.73 us* | met on the schematic core |
-| pm_stack_a | ≥ 45° | 51.6° | 54.6° | 49.0° | met |
-| pm_stack_b | ≥ 45° | 74.1° | 76.9° | 71.0° | met |
-| pm_servo | ≥ 45° | 62.4° | 62.1° | 61.7° | met |
-| start_stack_a, ratio after a supply ramp | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
-| start_stack_b | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
-| start_servo | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
-| idd, bias supply current | ≤ 0.9 mA at typ | 0.749 mA | 0.728 mA* | 0.784 mA* | met |
-| ipd, power-down current | ≤ 1 uA at fast | 0.002 uA* | 0.001 uA* | 0.034 uA | met |
-| model_null, model against transistors | ≤ 2 pp | | | | pending: no model yet |
-| model_iip3_flat (stretch) | ≤ 3 dB | | | | not built, gates nothing |
-| logic_bench, logic_reset | 0 | | | | pending: no logic bench yet |
-| flow_slack_slow, flow_slack_fast, flow_violations | ≥ 0 ns, 0 | | | | pending: no flow run yet |
+| bias_error (extracted core) | ±10 % | +1.30 % | -2.00 % | +1.08 % | met |
+| bias_error_mc, 30 seeds at typ | ±20 % | -9.70 to +12.44 % (make mc, schematic core) | | | 1 of 30 samples stalled in the full run |
+| npn_vce | ≤ 1.5 V | 1.18 V | 1.07 V | 1.30 V | met |
+| iip3_typ, iip3 | ≥ 0 dBm typ, ≥ -5 dBm | +0.15 dBm | -2.65 dBm | -0.16 dBm | met |
+| iip3_high (stretch) | ≥ +10 dBm | +0.15 dBm | | | missed, gates nothing |
+| atest_r1 | ±10 % | | | up to +5.69 % | met |
+| wake (extracted core) | ≤ 1 us at slow | | 0.814 us | | met |
+| pm_stack_a, pm_stack_b | ≥ 45° | 59.7°, 78.5° | 66.3°, 84.1° | 54.1°, 73.3° | met |
+| pm_servo, pm_ref | ≥ 45° | 54.1°, 59.6° | 52.9°, 60.7° | 53.6°, 60.1° | met |
+| start_* | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
+| idd | ≤ 0.9 mA at typ | 0.821 mA (rerun with the 1 ns step) | | | stalled in the full run |
+| ipd | ≤ 1 uA at fast | | | 0.036 uA | met |
+| iip3_drift (project) | ≤ -80 dBc | -76.8 dBc | -70.7 dBc | -75.2 dBc | missed with the 150 ns window |
+| seq_hold, seq_atest, seq_start (project) | 1 uA, 1 mV, 0.98 to 1.02 | | stalled | met | |
+| model, logic and flow rows | | | | | pending: not built yet |
 
-The project adds two rows of its own:
-
-| Row | Limit | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| pm_ref, regulated IREF input | ≥ 45° | 54.9° | 55.0° | 55.5° | met |
-| iip3_drift, sidebands of IC drift in the IIP3 window | ≤ -80 dBc | -94.8 dBc | -86.9 dBc | -82.4 dBc | met |
-
-The signoff verdict of this first cut is SIGNOFF OPEN: the rows and parts above marked pending are
-listed in signoff/pending. Longer records (mismatch spread, self-heating, IIP3 against bias, the
-wake-up attempts) are in doc/results.rst.
+The mismatch split, injection runs, crossings, wake attempts and layout are recorded in
+doc/results.rst. Only SIGNOFF PASS is signed off; what is not met stands in signoff/pending.
 
 ## Running it
 
@@ -76,9 +61,9 @@ On a fresh machine with the tools below, two commands do all the set-up and the 
 
 Other targets: `make corners`, `make mc SEED=7`, `make wake`, `make testmode`, `make heat` and
 `make iip3-sweep`; `make plots` redraws the datasheet's plots from the last typ and sweep runs.
-`make core` stops with a message, because the core is not drawn yet.
+`make core` draws and extracts the core and reruns the null bench on it.
 
-The tools are ngspice, xschem, Yosys (with read_slang built in), signoff, GNU make, and Python 3.11
+The tools are ngspice, xschem, Magic, Netgen, KLayout, Yosys (with read_slang built in), signoff, GNU make, and Python 3.11
 with numpy, scipy and pytest. `.ci/run` installs make and the Python packages when they are
 missing. signoff is the project's sign-off tool; its last line is its verdict, and only SIGNOFF
 PASS is signed off. Rows not met yet and parts not built yet stand in signoff/pending.
