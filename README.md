@@ -36,8 +36,8 @@ below, and the whole run has not been repeated since.
 | bias_error (extracted core) | ±10 % | +1.30 % | -2.00 % | +1.08 % | met |
 | bias_error_mc, 30 seeds at typ | ±20 % | -9.70 to +12.44 % (make mc, schematic core) | | | 1 of 30 samples stalled in the full run |
 | npn_vce | ≤ 1.5 V | 1.18 V | 1.07 V | 1.30 V | met |
-| iip3_typ, iip3 | ≥ 0 dBm typ, ≥ -5 dBm | +0.15 dBm | -2.65 dBm | -0.16 dBm | met |
-| iip3_high (stretch) | ≥ +10 dBm | +0.15 dBm | | | missed, gates nothing |
+| iip3_typ, iip3 (window at 250 ns, signoff sim) | ≥ 0 dBm typ, ≥ -5 dBm | +0.78 dBm | -2.30 dBm | +0.39 dBm | met |
+| iip3_high (stretch) | ≥ +10 dBm | +0.78 dBm | | | missed, gates nothing |
 | atest_r1 | ±10 % | | | up to +5.69 % | met |
 | wake (extracted core) | ≤ 1 us at slow | | 0.814 us | | met |
 | pm_stack_a, pm_stack_b | ≥ 45° | 59.7°, 78.5° | 66.3°, 84.1° | 54.1°, 73.3° | met |
@@ -45,8 +45,8 @@ below, and the whole run has not been repeated since.
 | start_* | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | idd | ≤ 0.9 mA at typ | 0.821 mA (rerun with the 1 ns step) | | | stalled in the full run |
 | ipd | ≤ 1 uA at fast | | | 0.036 uA | met |
-| iip3_drift (project) | ≤ -80 dBc | -76.8 dBc | -70.7 dBc | -75.2 dBc | missed with the 150 ns window |
-| seq_hold, seq_atest, seq_start (project) | 1 uA, 1 mV, 0.98 to 1.02 | | stalled | met | |
+| iip3_drift (project, window at 250 ns, signoff sim) | ≤ -80 dBc | -86.2 dBc | -80.8 dBc | -90.8 dBc | met; -70.7 dBc at slow with the old 150 ns window |
+| seq_hold, seq_atest, seq_start (project) | 1 uA, 1 mV, 0.98 to 1.02 | | 4.3 nA, ratio 1.000 (rerun with uic) | met | |
 | model, logic and flow rows | | | | | pending: not built yet |
 
 The mismatch split, injection runs, crossings, wake attempts and layout are recorded in
