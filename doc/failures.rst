@@ -179,7 +179,8 @@ make crossings read 44.3 degrees for the servo loop at ss, -40 C with VDD at 3.6
 at ss with the bcs passives, against 45.4 degrees at the slow corner. The crossover rises from 5.2
 MHz to 5.4 and 6.4 MHz while the phase there falls, so a loop that only just holds 45 degrees at
 slow cannot hold the crossings. This is not fixed yet: the loop needs more margin at slow, from a
-lower crossover or a higher second pole, and the case is listed in signoff/pending.
+lower crossover or a higher second pole. The servo's Miller capacitor is now 1.0 pF, which gives
+52.9 degrees at slow and 54.1 at typ; make crossings has not been rerun since.
 
 Start-up transients stopped by the kit's self-heating
 -----------------------------------------------------
@@ -190,7 +191,9 @@ mismatch samples at typ. At ss, -40 C, 3.6 V atest found no initial operating po
 self-heating received NaN with every supply at 0 V. The circuit starts in each case: the same
 decks with a 5 ns maximum step, and atest with uic as well, ran to the end in scratch reruns.
 Every supply starts at 0 V in these benches, so uic skips only an operating point whose answer
-is zero. The benches are not changed yet.
+is zero. null, supply, atest, wake and sequence now use uic, with a 5 ns step limit, and 1 ns on
+the wake-up transient of null and supply, because one supply run at typ and one of 30 mismatch
+samples still stopped at the wake-up event with 5 ns.
 
 Core layout: collector and base shorted to the substrate
 --------------------------------------------------------
@@ -237,3 +240,33 @@ core_ptat on the extracted core took about two minutes at slow, with singular-ma
 gmin stepping in the operating point, against 10 s at typ. A 1 Tohm shunt at every node
 (rshunt=1e12), which draws under 1 pA, brings all three corners under 3 s together, and the figure
 moves by less than 1e-4 %.
+
+Servo ringing after the wider pair
+----------------------------------
+
+With the servo pair at 2560 um2 and its second stage made of two mirror devices over half the
+source resistor (to hold the pair's drains equal), the stab bench read 28 degrees at typ and the
+wake bench never settled. The second stage put 0.6 pF on N1 and lost half its gm, so the second
+pole fell near 5 MHz. The mirror drains are now held equal by cascodes and the second stage is the
+original small device.
+
+Servo second stage stalled at -40 C
+-----------------------------------
+
+A second stage sized for a VGS equal to D1 (1.2 V at slow) needed more than the pair's tail leaves
+at -40 C (1.39 V), so the operating point failed at slow and the wake bench never settled. It was
+reverted, and the pair's drain difference is left as a printed systematic offset of about 0.13 mV.
+
+Stack amplifier margin after the wider pair
+-------------------------------------------
+
+The 320 um2 pair doubled the stack loops' crossover, and stack A fell to 36.7 degrees at fast. A
+30 k zero resistor (left-half-plane zero) and a 1.5 pF Miller capacitor bring it to 54.1 degrees.
+A 30 uA tail with 1.2 pF gave a faster wake-up but 35.7 degrees at fast and was reverted.
+
+Operating point with the extracted core
+---------------------------------------
+
+The stab and startup benches found no operating point at slow for more than ten minutes once the
+core was extracted, whose dummy nets float. A 1 Tohm shunt at every node (rshunt=1e12) in the
+benches that need an operating point brings the stab bench at slow back to under two minutes.
