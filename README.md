@@ -43,7 +43,7 @@ below, and the whole run has not been repeated since.
 | pm_stack_a, pm_stack_b | ≥ 45° | 59.7°, 78.5° | 66.3°, 84.1° | 54.1°, 73.3° | met |
 | pm_servo, pm_ref | ≥ 45° | 54.1°, 59.6° | 52.9°, 60.7° | 53.6°, 60.1° | met |
 | start_* | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
-| idd | ≤ 0.9 mA at typ | 0.821 mA (rerun with the 1 ns step) | | | stalled in the full run |
+| idd (rerun with the 1 ns step, signoff sim) | ≤ 0.9 mA at typ | 0.821 mA | 0.803 mA | 0.858 mA | met |
 | ipd | ≤ 1 uA at fast | | | 0.036 uA | met |
 | iip3_drift (project, window at 250 ns, signoff sim) | ≤ -80 dBc | -86.2 dBc | -80.8 dBc | -90.8 dBc | met; -70.7 dBc at slow with the old 150 ns window |
 | seq_hold, seq_atest, seq_start (project) | 1 uA, 1 mV, 0.98 to 1.02 | | 4.3 nA, ratio 1.000 (rerun with uic) | met | |
