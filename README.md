@@ -34,7 +34,7 @@ below, and the whole run has not been repeated since.
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
 | bias_error (extracted core) | ±10 % | +1.30 % | -2.00 % | +1.08 % | met |
-| bias_error_mc, 30 seeds at typ | ±20 % | -9.70 to +12.44 % (make mc, schematic core) | | | 1 of 30 samples stalled in the full run |
+| bias_error_mc, 30 seeds at typ | ±20 % | -9.70 to +12.44 % (make mc, schematic core) | | | pending: sample 12 of the CI seeds stalls at wake-up (signoff/pending) |
 | npn_vce | ≤ 1.5 V | 1.18 V | 1.07 V | 1.30 V | met |
 | iip3_typ, iip3 (window at 250 ns, signoff sim) | ≥ 0 dBm typ, ≥ -5 dBm | +0.78 dBm | -2.30 dBm | +0.39 dBm | met |
 | iip3_high (stretch) | ≥ +10 dBm | +0.78 dBm | | | missed, gates nothing |
