@@ -17,15 +17,20 @@ def is_number(token):
     return NUMBER.fullmatch(token) is not None
 
 
-def read_wrdata(path, widths=None):
-    """Column names and data of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
+def read_lines(path):
+    """Lines of a text file; a missing or unreadable file is a MeasurementError."""
     try:
-        lines = path.read_text().splitlines()
+        return Path(path).read_text().splitlines()
     except FileNotFoundError:
         raise MeasurementError(f"{path}: file is missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+
+def read_wrdata(path, widths=None):
+    """Column names and data of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = read_lines(path)
 
     names = lines[0].split() if lines else []
     if not names:

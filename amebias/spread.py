@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .io import MeasurementError, is_number
+from .io import MeasurementError, is_number, read_lines
 
 PROGRAM = "amebias.spread"
 
@@ -17,12 +17,7 @@ FIGURES_FILE = "post.log"
 # INPUTS
 def read_figures(path):
     """The 'name = number' lines of one sample's output, as a dictionary."""
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: file is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    lines = read_lines(path)
 
     figures = {}
     for number, line in enumerate(lines, start=1):
