@@ -35,6 +35,8 @@ XLP icm icf lowpass2
 .options rshunt=1e12
 .nodeset v(iref)=0.2 v(xdut.xl.xref.g)=0.75 v(xdut.xl.xref.pd)=2.1 v(xdut.xl.xref.gc)=0.95
 + v(xdut.xl.xref.vref)=0.2 v(xdut.xl.pa)=1.9 v(xdut.xl.pb)=2.1
++ v(xdut.xl.xservo.n1)=0.95 v(xdut.xl.xservo.d1)=1.2 v(xdut.xl.xservo.tail)=1.4 v(xdut.xl.xservo.out)=1.7
++ v(xdut.xl.xservo.pre)=0.25 v(xdut.xl.xservo.e2)=0.9 v(xdut.xl.xservo.vc)=2.0 v(xdut.xl.xservo.gc)=2.7
 
 .control
 set num_threads=1

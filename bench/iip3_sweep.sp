@@ -41,6 +41,8 @@ XLP icm icf lowpass2
 .options rshunt=1e12
 .nodeset v(iref)=0.2 v(xdut.xref.g)=0.75 v(xdut.xref.pd)=2.1 v(xdut.xref.gc)=0.95
 + v(xdut.xref.vref)=0.2 v(xdut.pa)=1.9 v(xdut.pb)=2.1
++ v(xdut.xservo.n1)=0.95 v(xdut.xservo.d1)=1.2 v(xdut.xservo.tail)=1.4 v(xdut.xservo.out)=1.7
++ v(xdut.xservo.pre)=0.25 v(xdut.xservo.e2)=0.9 v(xdut.xservo.vc)=2.0 v(xdut.xservo.gc)=2.7
 
 .control
 set num_threads=1

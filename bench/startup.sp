@@ -42,6 +42,7 @@ CAT atest 0 10p
 + v(xdut.xl.xservo.vbc)=1.25 v(xdut.xl.vb)=0.82 v(xdut.xl.xref.vgr)=1.6 v(xdut.xl.xmul.t)=0.55 v(xdut.xl.ia1)=1.0
 + v(xdut.xl.xampa.n1)=1.45 v(xdut.xl.xampa.o1)=1.45 v(xdut.xl.xampb.n1)=1.45 v(xdut.xl.xampb.o1)=1.45
 + v(xdut.xl.a_l)=0.9 v(xdut.xl.b_l)=1.05
++ v(xdut.xl.xservo.pre)=0.25 v(xdut.xl.xservo.e2)=0.9 v(xdut.xl.xservo.vc)=2.0 v(xdut.xl.xservo.gc)=2.7
 
 * SEGMENT
 ISEG 0 rseg 100u
@@ -63,10 +64,12 @@ echo "i1_started_ua = $&i1_op_ua"
 echo "ic_started_ma = $&ic_op_ma"
 
 * VDDD FIRST
+* The 2 ns step limit carries the servo follower through the ramp at fast, where the default
+* step stopped with a time step too small.
 alter @vddb[dc]=0
 alter @vddd[dc]=0
 alter @vrx[dc]=0
-tran 10n 20u
+tran 10n 20u 0 2n
 meas tran vdd_0 find v(vdd) at=0
 meas tran vddd_0 find v(vddd) at=0
 meas tran vrx_0 find v(vrx) at=0
@@ -88,7 +91,7 @@ reset
 alter @vddb[dc]=0
 alter @vddd[dc]=0
 alter @vrx[dc]=0
-tran 10n 20u
+tran 10n 20u 0 2n
 meas tran vdd_0 find v(vdd) at=0
 meas tran vddd_0 find v(vddd) at=0
 meas tran vrx_0 find v(vrx) at=0

@@ -32,6 +32,7 @@ set num_threads=1
 save i(vic)
 tran 1n 15u 0 2n uic
 meas tran ic_final avg i(vic) from=14u to=15u
+meas tran ic_peak max i(vic) from=5u to=15u
 let band = 0.02 * ic_final
 let outside = abs(i(vic) - ic_final) gt band
 let late = time gt 5.001u
@@ -43,6 +44,8 @@ let slew_us = (t_first - 5.001u) * 1e6
 let ic_ma = ic_final * 1e3
 echo "settle_us = $&settle_us"
 echo "slew_us = $&slew_us"
+let peak_ratio = ic_peak / ic_final
 echo "ic_ma = $&ic_ma"
+echo "peak_ratio = $&peak_ratio"
 .endc
 .end

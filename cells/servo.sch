@@ -277,6 +277,18 @@ N 1820 1120 1880 1120 {lab=VSS}
 C {devices/lab_pin.sym} 1880 1120 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {shorts CC until the
 mirror has charged} 1760 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1400 0 0 {name=MSO l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1820 1370 1820 1330 {lab=OUT}
+C {devices/lab_pin.sym} 1820 1330 0 0 {name=l99b sig_type=std_logic lab=OUT}
+N 1820 1430 1820 1470 {lab=N1}
+C {devices/lab_pin.sym} 1820 1470 0 0 {name=l100b sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1780 1400 0 0 {name=l101b sig_type=std_logic lab=PRE}
+N 1820 1400 1880 1400 {lab=VSS}
+C {devices/lab_pin.sym} 1880 1400 0 1 {name=l102b sig_type=std_logic lab=VSS}
+T {makes M6 a diode with MSW:
+OUT and VB stay low until
+the loop takes over (no IC
+spike before IBIAS exists)} 1760 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1120 0 0 {name=MR l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2420 1090 2420 1050 {lab=PRE}
 C {devices/lab_pin.sym} 2420 1050 0 0 {name=l103 sig_type=std_logic lab=PRE}
@@ -292,16 +304,27 @@ C {devices/lab_pin.sym} 2420 1310 0 0 {name=l107 sig_type=std_logic lab=SR}
 N 2420 1410 2420 1450 {lab=VSS}
 C {devices/lab_pin.sym} 2420 1450 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {twice RS3} 2380 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1120 0 0 {name=MKOFF l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 3020 1090 3020 1050 {lab=PRE}
-C {devices/lab_pin.sym} 3020 1050 0 0 {name=l109 sig_type=std_logic lab=PRE}
-N 3020 1150 3020 1190 {lab=VSS}
-C {devices/lab_pin.sym} 3020 1190 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2980 1120 0 0 {name=l111 sig_type=std_logic lab=ENB}
-N 3020 1120 3080 1120 {lab=VSS}
-C {devices/lab_pin.sym} 3080 1120 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {keeps the preset switch
-off in power-down} 2960 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1120 0 0 {name=MKON l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3020 1150 3020 1190 {lab=PRE}
+C {devices/lab_pin.sym} 3020 1190 0 0 {name=l109 sig_type=std_logic lab=PRE}
+N 3020 1090 3020 1050 {lab=VDD}
+C {devices/lab_pin.sym} 3020 1050 0 0 {name=l110 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2980 1120 0 0 {name=l111 sig_type=std_logic lab=EN}
+N 3020 1120 3080 1120 {lab=VDD}
+C {devices/lab_pin.sym} 3080 1120 0 1 {name=l112 sig_type=std_logic lab=VDD}
+T {preset switches on in power-down:
+N1, E2 and OUT rest at 0 V, so
+the Miller capacitor starts empty} 2960 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1400 0 0 {name=MND1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3020 1370 3020 1330 {lab=D1}
+C {devices/lab_pin.sym} 3020 1330 0 0 {name=l109b sig_type=std_logic lab=D1}
+N 3020 1430 3020 1470 {lab=VSS}
+C {devices/lab_pin.sym} 3020 1470 0 0 {name=l110b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2980 1400 0 0 {name=l111b sig_type=std_logic lab=ENB}
+N 3020 1400 3080 1400 {lab=VSS}
+C {devices/lab_pin.sym} 3080 1400 0 1 {name=l112b sig_type=std_logic lab=VSS}
+T {holds MR off in power-down, so
+the preset's pull-up draws nothing} 2960 1490 0 0 0.2 0.2 {}
 T {FOLLOWER} 3500 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -400 0 0 {name=MNCAS l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3620 -430 3620 -470 {lab=VDD}

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each row below is one
 of their findings, or a case from a second reading of the plan, with the failing case, its
-severity, what the design does about it, and the run that now covers it. Bench figures are from the
-CI run (bash .ci/run on a clean clone), make-target figures from the runs in doc/results.rst. All
-are schematic simulation: no layout is drawn yet.
+severity, what the design does about it, and the run that now covers it. Bench figures are from
+signoff runs on the extracted core unless a row says otherwise, and make-target figures from the
+runs in doc/results.rst, which name their core.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,8 @@ are schematic simulation: no layout is drawn yet.
      - critical
      - No large capacitor in the servo loop. An npn13G2 follower drives the bases through the
        50 ohm termination; its output carries 4.5 pF of cap_cmim as RF ground.
-     - wake bench, printing slew_us and settle_us apart: 0.34 us and 0.97 us at slow. The row
-       asks for the extracted core, which is not drawn yet (signoff/pending).
+     - wake bench on the extracted core, printing slew_us and settle_us apart: settle 0.815 us
+       at slow (row wake).
    * - 2
      - The bias supply current comes to about 1.0 mA at typ.
      - critical
@@ -46,10 +46,13 @@ are schematic simulation: no layout is drawn yet.
    * - 5
      - The mismatch budget left out RE moving with the area draw and the gain of the D copies.
      - major
-     - N = 30 and R1 = 360 ohm. The D copies are single devices of 18 to 37 um2, not yet the
-       planned common-centroid array of 400 um2 a device.
-     - bias_error_mc row (30 fixed seeds at typ) in every CI run; make mc SEED=7 recorded in
-       doc/results.rst. No run with MOS mismatch alone and no injection runs yet.
+     - N = 30 and R1 = 360 ohm. The divider's I1 copies are 960 and 440 um2. The PMOS copies of
+       IB and IREF into D stay single devices of 37 and 18 um2: make inject measured 0.39 and
+       0.42 pp of bias error per % of copy error (a gain near 0.4, not the 1.5 of the finding),
+       so they add 0.11 and 0.12 pp of sigma. At 400 um2 with their references they would put
+       about 7 pF on stack B's amplifier output, which sets the wake-up.
+     - bias_error_mc row (30 fixed seeds at typ) in every CI run; make mc SEED=7, make mc-split
+       and make inject recorded in doc/results.rst.
    * - 6
      - A cross-coupled level shifter is undefined with VDDD absent, and the bias starts with
        TM closed.
@@ -144,7 +147,9 @@ are schematic simulation: no layout is drawn yet.
      - major
      - The replica's collector sits under a cascode with its gate at a replica VGS over 0.55 V, so
        its VCE is 0.46 to 0.54 V.
-     - null bench (vce_min_v); make heat was not rerun after the change
+     - make heat on the extracted core: 0.77, 0.93 and 0.67 pp at typ, slow and fast, with every
+       bias junction's heating switched together (1.58, 1.80 and 1.45 pp diode-connected); the
+       0.5 pp aim is missed
    * - 19
      - Stack A phase margin 49.0 degrees at fast.
      - minor
@@ -156,3 +161,13 @@ are schematic simulation: no layout is drawn yet.
      - Not covered yet. IIP3 now reads +0.15 dBm at typ, 0.15 dB over the row.
      - iip3 at every corner; make iip3-spacing is not written
 
+   * - 21
+     - IC burst at wake-up: with the servo's Miller capacitor floating in power-down, VB
+       overshot to 0.88 V before IBIAS existed, and IC reached 5.5 times its final value for
+       about 20 ns. One mismatch sample of the CI run stopped there with a time step too small.
+     - major
+     - Start-up switches in the servo (MSO, MKON, MND1): the Miller capacitor rests empty with
+       N1, E2 and OUT at 0 V in power-down, and M6 is a diode during the start-up pulse
+       (doc/failures.rst).
+     - wake bench at every corner, row wake_peak (1.3 at most): 1.15, 1.14 and 1.17 at typ,
+       slow and fast; bias_error_mc, all 30 samples of the CI draw

@@ -270,3 +270,32 @@ Operating point with the extracted core
 The stab and startup benches found no operating point at slow for more than ten minutes once the
 core was extracted, whose dummy nets float. A 1 Tohm shunt at every node (rshunt=1e12) in the
 benches that need an operating point brings the stab bench at slow back to under two minutes.
+
+Collector current spike at wake-up
+----------------------------------
+
+The full run stopped in mismatch sample 12 at typ with a time step too small in the servo follower
+QF, 0.46 us after PD fell, also with a 1 ns step limit. The wake bench at typ showed the cause on
+every sample: IC rose to 5.5 mA (5.5 times its final value) for about 20 ns, before IBIAS existed.
+In power-down the servo's Miller capacitor floated with both plates near 1.2 V. At wake-up MNC pulled
+E2 down and CC dragged N1 with it, and the start-up switch MSW shorted N1 to E2 while the pair's tail
+came up, so M6 turned off and the 10 uA load charged OUT, a node of about 0.1 pF, at 100 V/us. VB
+overshot to 0.88 V.
+
+Wake runs at typ and slow of other mends (peak IC, settle at slow): MSW removed, 5.0 mA and 1.17 us;
+MSW removed and E2 held low in power-down, 1.24 mA and 1.21 us; E2 held low alone, 5.6 mA; 0.5 pF on
+OUT, 5.7 mA and 0.96 us; 0.5 pF on OUT and E2 held low, 7.6 mA; 1 pF on OUT and E2 held low, 1.5 mA
+and 1.13 us.
+
+The fix has three small switches. MSO (1 um by 0.5 um, OUT to N1) closes with MSW, so during the
+start-up pulse M6 is a diode, OUT stays near 1 V and VB near 0.1 V, and CC keeps its operating charge
+(N1 - E2 near 0 V). MKON, a PMOS in place of the NMOS that held the pulse off, closes both switches in
+power-down, so N1, E2 and OUT rest at 0 V and nothing is dragged at wake-up. MND1 holds D1 low in
+power-down, so MR cannot draw current through MKON (without it, ipd read 2.9 uA at fast). MSO alone
+left a 1.5 mA spike at fast. With all three the wake bench peaks at 1.15, 1.14 and 1.17 times the
+final IC at typ, slow and fast (row wake_peak), and settles in 0.815 us at slow (0.814 us before).
+
+An intermediate version that held E2 low in power-down instead of MKON and MND1 made the stab and
+startup operating points fail at slow and stopped atest and sequence at fast with a time step too
+small in the stage, so it was not kept. The startup bench now limits its step to 2 ns, because the
+servo follower stopped it at fast during the VDD ramp with the default step.
