@@ -83,7 +83,8 @@ runs in doc/results.rst, which name their core.
      - The source's 1 Mohm at a pin near 0.8 V takes 3 to 4.5 % of IREF.
      - minor
      - The regulated input holds the pin near 0.24 V.
-     - atest bench prints iref_ua: 19.77 to 19.83 uA over the corners, r1_error_pct +0.43 to +0.60 %.
+     - atest bench prints iref_ua: 19.85 to 19.87 uA over the corners. r1_error_pct reads +1.5 to
+       +4.7 %, mostly the I2 copy (doc/failures.rst); it was +0.43 to +0.60 % in the first cut.
    * - 10
      - The IIP3 window opens before the servo has taken up the tones' rectified current, so
        the drift's sidebands land on the IM3 bins.

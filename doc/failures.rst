@@ -299,3 +299,15 @@ An intermediate version that held E2 low in power-down instead of MKON and MND1 
 startup operating points fail at slow and stopped atest and sequence at fast with a time step too
 small in the stage, so it was not kept. The startup bench now limits its step to 2 ns, because the
 servo follower stopped it at fast during the VDD ramp with the default step.
+
+ATEST reading off after the reference bias change
+-------------------------------------------------
+
+The crossings read atest_r1 at +12.5 % at fast_low (ff, 85 C, 3.0 V) against the specification's
+10 %, and the locked corners +5.5 to +5.7 %, where the first cut had read +0.4 to +0.6 %. The I2
+copy ran 6 to 13 % above ten times IREF. When the reference follower's bias MIB went from 4 to 8 uA
+for the wake-up, MF's density doubled, while the cascode MNC above the copy MN1 stayed at 1 uA/um. The
+IREF pin sits at gc - VGS(MF) and dn1 at gc - VGS(MNC), so MN1 saw a larger drain voltage than MIN
+and copied high. MNC is now 10 um at MF's 2 uA/um. atest_r1 reads +3.7, +1.5 and +4.7 % at typ,
+slow and fast, and +6.5 % at fast_low and +4.1 % at slow_bcs. The rest of the error is not traced
+yet.
