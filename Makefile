@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEED ?= 7
 JOBS ?= 8
 
-.PHONY: all netlist logic typ corners mc crossings wake testmode heat iip3-sweep mc-split inject plots core test pytest signoff clean
+.PHONY: all netlist logic logic-bench flow typ corners mc crossings wake testmode heat iip3-sweep mc-split inject plots core test pytest signoff clean
 
 all: netlist logic build/core/core_pex.spice
 
@@ -26,6 +26,13 @@ build/logic/ctrl.spice: rtl/ctrl.sv syn/ctrl.ys syn/ctrl_spice.py
 	@mkdir -p build/logic
 	yosys -q -l build/logic/yosys.log -s syn/ctrl.ys
 	$(PYTHON) syn/ctrl_spice.py build/logic/ctrl_syn.v $@
+
+# Icarus on the RTL and the mapped netlist, then OpenROAD-flow-scripts on the mapped netlist.
+logic-bench: logic
+	bash tb/run.sh
+
+flow: logic
+	bash flow/run.sh
 
 # ANALYST RUNS
 typ: all

@@ -299,3 +299,13 @@ An intermediate version that held E2 low in power-down instead of MKON and MND1 
 startup operating points fail at slow and stopped atest and sequence at fast with a time step too
 small in the stage, so it was not kept. The startup bench now limits its step to 2 ns, because the
 servo follower stopped it at fast during the VDD ramp with the default step.
+
+Flow: power straps wider than the logic core
+--------------------------------------------
+
+The first OpenROAD-flow-scripts run of ctrl stopped at the power grid with PDN-0185 (insufficient
+width to add straps on TopMetal1). The platform's grid places TopMetal1 and TopMetal2 straps 75.6 um
+apart from an offset of 13.6 um, and ctrl's core is 17.3 um wide. flow/pdn.tcl keeps the platform's
+ring and Metal1 rails, places TopMetal1 straps 8 um apart and leaves TopMetal2 to the ring. The flow
+then ran to the end with no routing or antenna violation.
+

@@ -1,0 +1,2 @@
+read_db $::env(FLOW_ODB)
+check_antennas -verbose

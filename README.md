@@ -47,7 +47,10 @@ below, and the whole run has not been repeated since.
 | ipd | ≤ 1 uA at fast | | | 0.036 uA | met |
 | iip3_drift (project, window at 250 ns, signoff sim) | ≤ -80 dBc | -86.2 dBc | -80.8 dBc | -90.8 dBc | met; -70.7 dBc at slow with the old 150 ns window |
 | seq_hold, seq_atest, seq_start (project) | 1 uA, 1 mV, 0.98 to 1.02 | | 4.3 nA, ratio 1.000 (rerun with uic) | met | |
-| model, logic and flow rows | | | | | pending: not built yet |
+| logic_bench, logic_reset (signoff sim, Icarus on RTL and mapped netlist) | 0 | 0 failures, 0 unknown | | | met |
+| flow_slack_slow, flow_slack_fast (signoff sim, routed ctrl with OpenRCX parasitics, 5 % derate) | ≥ 0 ns | hold 0.190 ns slow lib, 0.081 ns fast lib; setup 1.674 and 1.865 ns | | | met |
+| flow_violations (signoff sim, routed ctrl) | 0 | 0 | | | met |
+| model rows | | | | | pending: not built yet |
 
 The mismatch split, injection runs, crossings, wake attempts and layout are recorded in
 doc/results.rst. Only SIGNOFF PASS is signed off; what is not met stands in signoff/pending.
@@ -62,8 +65,12 @@ On a fresh machine with the tools below, two commands do all the set-up and the 
 Other targets: `make corners`, `make mc SEED=7`, `make wake`, `make testmode`, `make heat` and
 `make iip3-sweep`; `make plots` redraws the datasheet's plots from the last typ and sweep runs.
 `make core` draws and extracts the core and reruns the null bench on it.
+`make logic-bench` runs the Icarus testbenches of ctrl on the RTL and on the mapped netlist, and
+`make flow` places and routes the mapped netlist with OpenROAD-flow-scripts into build/flow (about
+40 s) and prints its slack at both Liberty corners and its routing and antenna violations.
 
-The tools are ngspice, xschem, Magic, Netgen, KLayout, Yosys (with read_slang built in), signoff, GNU make, and Python 3.11
+The tools are ngspice, xschem, Magic, Netgen, KLayout, Yosys (with read_slang built in), Icarus
+Verilog, OpenROAD with OpenROAD-flow-scripts (in $FLOW_HOME), signoff, GNU make, and Python 3.11
 with numpy, scipy and pytest. `.ci/run` installs make and the Python packages when they are
 missing. signoff is the project's sign-off tool; its last line is its verdict, and only SIGNOFF
 PASS is signed off. Rows not met yet and parts not built yet stand in signoff/pending.
@@ -75,8 +82,10 @@ PASS is signed off. Rows not met yet and parts not built yet stand in signoff/pe
 | cells/ | leaf cells as xschem schematics (core, stack_amp, stack_bias, ref, muldiv, servo, stage, lshift, tgate) |
 | spice/amebias.spice | top level, hand-written SPICE |
 | rtl/, syn/ | the PD and TM decode in SystemVerilog, its Yosys script and the SPICE writer for the mapped cells |
+| tb/ | Icarus testbenches of ctrl (input sequences, power-down reset) and their runner |
+| flow/ | OpenROAD-flow-scripts configuration, constraints and final timing and antenna checks for ctrl |
 | bench/ | ngspice benches, one a figure group |
-| amebias/ | the product's measurement code: the gm3 null and two-tone IIP3 |
+| amebias/ | the product's measurement code: the gm3 null, two-tone IIP3 and the routed logic's figures |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | doc/ | datasheet, design review, results of the recorded runs, design failures, plots |
