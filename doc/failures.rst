@@ -311,3 +311,13 @@ IREF pin sits at gc - VGS(MF) and dn1 at gc - VGS(MNC), so MN1 saw a larger drai
 and copied high. MNC is now 10 um at MF's 2 uA/um. atest_r1 reads +3.7, +1.5 and +4.7 % at typ,
 slow and fast, and +6.5 % at fast_low and +4.1 % at slow_bcs. The rest of the error is not traced
 yet.
+
+Flow: power straps wider than the logic core
+--------------------------------------------
+
+The first OpenROAD-flow-scripts run of ctrl stopped at the power grid with PDN-0185 (insufficient
+width to add straps on TopMetal1). The platform's grid places TopMetal1 and TopMetal2 straps 75.6 um
+apart from an offset of 13.6 um, and ctrl's core is 17.3 um wide. flow/pdn.tcl keeps the platform's
+ring and Metal1 rails, places TopMetal1 straps 8 um apart and leaves TopMetal2 to the ring. The flow
+then ran to the end with no routing or antenna violation.
+
