@@ -101,12 +101,11 @@ C {devices/lab_pin.sym} 1420 -130 0 0 {name=l45 lab=dn1}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l46 lab=G}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1420 -70 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -250 0 0 {name=MNC l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -250 0 0 {name=MNC l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -280 0 0 {name=l49 lab=pd}
 C {devices/lab_pin.sym} 1380 -250 0 0 {name=l50 lab=gc}
 C {devices/lab_pin.sym} 1420 -250 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1420 -220 0 0 {name=l52 lab=dn1}
-T {MF's 2 uA/um, so dn1 sits at the pin's voltage} 1360 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=MP1 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -330 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1620 -300 0 0 {name=l54 lab=VDD}

@@ -83,8 +83,8 @@ runs in doc/results.rst, which name their core.
      - The source's 1 Mohm at a pin near 0.8 V takes 3 to 4.5 % of IREF.
      - minor
      - The regulated input holds the pin near 0.24 V.
-     - atest bench prints iref_ua: 19.85 to 19.87 uA over the corners. r1_error_pct reads +1.5 to
-       +4.7 %, mostly the I2 copy (doc/failures.rst); it was +0.43 to +0.60 % in the first cut.
+     - atest bench prints iref_ua: 19.85 to 19.87 uA over the corners. r1_error_pct reads +5.5 to
+       +5.7 %, mostly the I2 copy (doc/failures.rst); it was +0.43 to +0.60 % in the first cut.
    * - 10
      - The IIP3 window opens before the servo has taken up the tones' rectified current, so
        the drift's sidebands land on the IM3 bins.
@@ -128,13 +128,14 @@ runs in doc/results.rst, which name their core.
      - Servo pair 2560 um2 in weak inversion with a cascoded 64 um2 mirror, stack amplifier pairs
        320 um2 with degenerated mirrors, divider I1 copies 960 and 440 um2. MOS now 2.15 %; the
        single replica and cancel junctions (npn13G2 6.1 %) dominate, so the 4 % aim is missed.
-     - make mc SEED=7 (sigma 5.24 %, -9.70 to +12.44 %), make mc-split, make inject, bias_error_mc
-       on the extracted core in every CI run
+     - make mc SEED=7 (schematic core: sigma 5.24 %, -9.70 to +12.44 %), make mc-split, make
+       inject, bias_error_mc on the extracted core in every CI run (its 30 samples: sigma 5.88 %,
+       -10.70 to +12.76 %)
    * - 16
      - Wake-up margin: 0.97 us at slow against 1 us.
      - major
-     - Replica cascode, faster reference gate (8 uA follower bias, 1.05 pF). 0.816 us on the
-       schematic and 0.814 us extracted; the 0.8 us aim is missed by 2 % after the attempts in
+     - Replica cascode, faster reference gate (8 uA follower bias, 1.05 pF), servo start-up
+       switches. 0.815 us extracted; the 0.8 us aim is missed by 2 % after the attempts in
        doc/results.rst.
      - wake bench at slow on the extracted core
    * - 17

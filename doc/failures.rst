@@ -308,9 +308,11 @@ The crossings read atest_r1 at +12.5 % at fast_low (ff, 85 C, 3.0 V) against the
 copy ran 6 to 13 % above ten times IREF. When the reference follower's bias MIB went from 4 to 8 uA
 for the wake-up, MF's density doubled, while the cascode MNC above the copy MN1 stayed at 1 uA/um. The
 IREF pin sits at gc - VGS(MF) and dn1 at gc - VGS(MNC), so MN1 saw a larger drain voltage than MIN
-and copied high. MNC is now 10 um at MF's 2 uA/um. atest_r1 reads +3.7, +1.5 and +4.7 % at typ,
-slow and fast, and +6.5 % at fast_low and +4.1 % at slow_bcs. The rest of the error is not traced
-yet.
+and copied high. With MNC at 10 um (MF's 2 uA/um) atest_r1 read +3.7, +1.5 and +4.7 % at typ,
+slow and fast, and +6.5 % at fast_low and +4.1 % at slow_bcs. The CI run on that netlist then
+found no operating point at slow in the stab, startup and iip3 benches (time step too small in the
+transient operating point), so MNC is back at 20 um and the ATEST error at fast_low is listed in
+signoff/pending.
 
 Flow: power straps wider than the logic core
 --------------------------------------------
