@@ -44,15 +44,20 @@ Both plots are drawn by doc/plots.py (make plots) from the runs named in their c
 | Quantity | Value |
 |---|---|
 | Stage | 30 units of npn13G2 (Nx = 1), each with R1 of ten 36 ohm rsil segments |
-| Null current at 27 C | 0.996 mA (null bench at typ, schematic) |
+| Null current at 27 C | 0.996 mA (null bench at typ, extracted core) |
 | Replica current I2 | 10·IREF = 200 uA |
 | Stack ratio A | 10, with R = 4.6·R1 in both stacks |
-| Bias supply current | 0.73 to 0.78 mA over the three corners (supply bench, schematic) |
+| Bias supply current | 0.821 mA at typ (supply bench, extracted core) |
 
 ## Known limits of this cut
 
-- The core is not drawn; every figure is from schematic simulation.
-- IIP3 at the bias point is +1.15 dBm at typ (iip3 bench in the CI run, schematic), because the two-tone optimum of the closed loop
-  lies more than 16 % above the DC null (doc/results.rst).
-- The replica is diode-connected, so its self-heating adds 1.45 to 1.80 pp of bias error (make heat,
-  schematic).
+- The core is drawn and extracted; the stage, the amplifiers and the other blocks are simulated
+  from their schematics.
+- IIP3 at the bias point is +0.78 dBm at typ and -2.31 dBm at slow (iip3 bench, extracted core),
+  because the two-tone optimum of the closed loop lies more than 16 % above the DC null
+  (doc/results.rst).
+- The replica's self-heating adds 0.67 to 0.93 pp of bias error with every bias junction's heating
+  counted (make heat, extracted core).
+- At the crossing slow_bcs IC peaks at about 4 times its final value for some 10 ns at wake-up, and
+  the ATEST reading is +12.5 % off at fast_low (make crossings, doc/results.rst).
+- The Python model is not part of this cut.
