@@ -26,10 +26,10 @@ to the same drop over R1/30 as IBIAS makes over R1.
 
 The core (both stacks, the replica and every R1 segment) is drawn by layout/core.tcl, and every
 bench simulates its extraction; the stage and the other blocks are schematic. `signoff run
-signoff/core.toml` passes DRC, LVS, its own row and its layout fault on the drawn core. The figures
-below are from `signoff sim signoff/amebias.toml` runs of every bench at its corners on this design
-(extracted core), made bench by bench while the servo's start-up switches were built; the last
-whole `signoff run` is described in doc/results.rst.
+signoff/core.toml` passes DRC, LVS, its own row and its layout fault on the drawn core. The figures below are from `bash .ci/run`
+on a clean clone of this design (extracted core), which ended SIGNOFF OPEN with every row met but
+model_null; the typ, slow and fast split of a row comes from `signoff sim` runs of the same
+netlists, which gave the same worst values.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ whole `signoff run` is described in doc/results.rst.
 | seq_hold, seq_atest, seq_start (project) | 1 uA, 1 mV, 0.98 to 1.02 | | 4.3 nA, 125 uV, 1.000 | 29.3 nA, 151 uV, 1.000 | met |
 | logic_bench, logic_reset (Icarus, RTL and mapped netlist) | 0 | 0 failures, 0 unknown | | | met |
 | flow_slack_slow, flow_slack_fast, flow_violations | ≥ 0 ns, 0 | +0.190 ns, +0.081 ns, 0 | | | met |
-| model_null, model_iip3_flat | 2 pp, 3 dB | | | | pending: the model is not merged yet |
+| model_null, model_iip3_flat | 2 pp, 3 dB | | | | pending: amebias.model is not part of this cut (signoff/pending) |
 
 The mismatch split, injection runs, crossings, wake attempts and layout are recorded in
 doc/results.rst. Only SIGNOFF PASS is signed off; what is not met stands in signoff/pending.
