@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEED ?= 7
 JOBS ?= 8
 
-.PHONY: all netlist logic logic-bench flow typ corners mc crossings wake testmode heat iip3-sweep mc-split inject plots core test pytest signoff clean
+.PHONY: all netlist logic logic-bench flow typ corners mc crossings wake testmode heat iip3-sweep mc-split inject model-params model plots core test pytest signoff clean
 
 all: netlist logic build/core/core_pex.spice
 
@@ -84,6 +84,18 @@ inject: all
 	bash -o pipefail -c 'signoff sim -j $(JOBS) --out build/inject $(CONFIG) null_inject --corner typ --samples 0 --at inject=$$(cat build/inject_targets.txt) | tee build/inject.log'
 	$(PYTHON) -m amebias.mismatch inject build/inject --targets $$(cat build/inject_targets.txt) >build/inject.txt
 	cat build/inject.txt
+
+# MODEL
+# The model bench at typ, then the parameter file with the coefficients of make inject, which must
+# have run first; make model sweeps temperature and 500 mismatch draws.
+model-params: all
+	@test -s build/inject_targets.txt || { echo "model-params: run make inject first"; exit 1; }
+	bash -o pipefail -c 'signoff sim --out build/model $(CONFIG) model --corner typ --samples 0 | tee build/model_bench.log'
+	$(PYTHON) -m amebias.model_params build/model/spec/model/typ/model_params.json build/inject \
+		--targets $$(cat build/inject_targets.txt) >build/model_params.json
+
+model:
+	$(PYTHON) -m amebias.model --params build/model_params.json --temp -40:85 --mc 500 | tee build/model.txt
 
 # Datasheet plots from the runs of make typ and make iip3-sweep.
 plots:
