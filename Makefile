@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEED ?= 7
 JOBS ?= 8
 
-.PHONY: all netlist logic logic-bench flow typ corners mc crossings wake testmode heat iip3-sweep mc-split inject plots core test pytest signoff clean
+.PHONY: all netlist logic logic-bench flow typ corners mc crossings temps wake testmode heat iip3-sweep mc-split inject plots core test pytest signoff clean
 
 all: netlist logic build/core/core_pex.spice
 
@@ -70,6 +70,14 @@ CROSSINGS := slow_high,fast_low,slow_bcs,fast_wcs
 crossings: all
 	bash -o pipefail -c 'signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml null supply stab startup atest wake sequence --corner $(CROSSINGS) --samples 0 | tee build/crossings.log'
 
+# The null bench at the typical process and 3.3 V from -40 to 85 C, on the extracted core, recorded
+# in doc/results.rst. build/temps.csv feeds make plots.
+TEMPS := temp_m40,temp_m10,temp_27,temp_55,temp_85
+temps: all
+	bash -o pipefail -c 'signoff sim -j 2 --out build/temps bench/temps.toml null --corner $(TEMPS) --samples 0 | tee build/temps.log'
+	$(PYTHON) -m amebias.temps build/temps >build/temps.csv
+	cat build/temps.csv
+
 # Ten seeds for each device group with the other groups' mismatch swapped for plain models, then
 # DC injections at typ without mismatch. Both are recorded in doc/results.rst.
 SPLIT_GROUPS := mos,npn,passive
@@ -85,9 +93,11 @@ inject: all
 	$(PYTHON) -m amebias.mismatch inject build/inject --targets $$(cat build/inject_targets.txt) >build/inject.txt
 	cat build/inject.txt
 
-# Datasheet plots from the runs of make typ and make iip3-sweep.
+# Datasheet plots from the runs of make typ, make iip3-sweep, make temps and make wake. Nothing is
+# drawn unless every input is there. PLOTS="bias_temp wake_slow" draws only those.
+PLOTS ?=
 plots:
-	PYTHONPATH=. $(PYTHON) doc/plots.py build/iip3_sweep.log
+	PYTHONPATH=. $(PYTHON) doc/plots.py $(PLOTS)
 
 # CORE LAYOUT
 # Magic draws the core into build/core. make core extracts it and reruns the null bench, which

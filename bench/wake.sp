@@ -29,6 +29,8 @@ CAT atest 0 10p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save i(vic)
 tran 1n 15u 0 2n uic
 meas tran ic_final avg i(vic) from=14u to=15u
@@ -47,5 +49,9 @@ echo "slew_us = $&slew_us"
 let peak_ratio = ic_peak / ic_final
 echo "ic_ma = $&ic_ma"
 echo "peak_ratio = $&peak_ratio"
+
+* IC WAVEFORM
+* Written for doc/plots.py (make plots).
+wrdata wake_ic.txt i(vic)
 .endc
 .end

@@ -10,7 +10,13 @@ README's results table.
 
 ![IIP3 against bias, schematic, make iip3-sweep before the wire loads were added](iip3_sweep.png)
 
-Both plots are drawn by doc/plots.py (make plots) from the runs named in their captions.
+![Bias error against temperature at tt and 3.3 V, extracted core and schematic stage, make temps on commit 7f85110](bias_temp.png)
+
+![IC after PD falls at slow with the 2 % band, extracted core and schematic stage, make wake on commit 7f85110](wake_slow.png)
+
+The plots are drawn by doc/plots.py (make plots) from the runs named in their captions. The bias
+error plot adds a curve of the Python model when build/model_temps.csv exists, and its legend then
+names that file.
 
 ## Pins
 
@@ -45,6 +51,7 @@ Both plots are drawn by doc/plots.py (make plots) from the runs named in their c
 |---|---|
 | Stage | 30 units of npn13G2 (Nx = 1), each with R1 of ten 36 ohm rsil segments |
 | Null current at 27 C | 0.996 mA (null bench at typ, extracted core) |
+| Bias error, -40 to 85 C | +1.43 to +1.18 % at tt and 3.3 V (make temps, extracted core) |
 | Replica current I2 | 10·IREF = 200 uA |
 | Stack ratio A | 10, with R = 4.6·R1 in both stacks |
 | Bias supply current | 0.821 mA at typ (supply bench, extracted core) |
