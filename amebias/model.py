@@ -346,6 +346,7 @@ def main(argv=None):
     options.add_argument("--temp", type=temperature_range, default=(-40.0, 85.0), help="LOW:HIGH in C")
     options.add_argument("--mc", type=int, default=0, help="mismatch draws at the file's own temperature")
     options.add_argument("--seed", type=int, default=MC_SEED)
+    options.add_argument("--csv", help="also write temp_c,bias_error_pct,iip3_dbm to this file")
     # A range such as -40:85 looks like an option to argparse, so it is joined to its flag.
     argv = list(sys.argv[1:] if argv is None else argv)
     for index in range(len(argv) - 1):
@@ -357,10 +358,15 @@ def main(argv=None):
         params = load(arguments.params)
         print(f"parameters from {params.get('source', arguments.params)}")
         print(f"{'temp C':>7}{'IC mA':>9}{'null mA':>9}{'error %':>9}{'IIP3 dBm':>10}")
+        rows = []
         for temp, corner in temperatures(params, *arguments.temp):
             result = evaluate(corner)
+            rows.append((temp, result["bias_error_pct"], iip3(corner)))
             print(f"{temp:>7.1f}{result['ic'] * 1e3:>9.4f}{result['inull'] * 1e3:>9.4f}"
-                  f"{result['bias_error_pct']:>9.2f}{iip3(corner):>10.2f}")
+                  f"{result['bias_error_pct']:>9.2f}{rows[-1][2]:>10.2f}")
+        if arguments.csv:
+            Path(arguments.csv).write_text("temp_c,bias_error_pct,iip3_dbm\n"
+                                           + "".join(f"{temp:g},{error:.4f},{linear:.3f}\n" for temp, error, linear in rows))
         if arguments.mc > 0:
             errors, linearity = mismatch(params, arguments.mc, arguments.seed)
             inside = np.mean(np.abs(errors) <= ERROR_LIMIT_PCT) * 100

@@ -176,6 +176,14 @@ def test_cli_sweeps_and_draws(tmp_path, capsys):
     assert "sigma" in text
 
 
+def test_cli_writes_csv(tmp_path):
+    table = tmp_path / "temps.csv"
+    assert model.main(["--params", str(params_file(tmp_path)), "--temp", "-40:85", "--csv", str(table)]) == 0
+    lines = table.read_text().splitlines()
+    assert lines[0] == "temp_c,bias_error_pct,iip3_dbm"
+    assert [line.split(",")[0] for line in lines[1:]] == ["-40", "27"]
+
+
 def test_cli_range_outside_the_file(tmp_path):
     assert model.main(["--params", str(params_file(tmp_path)), "--temp", "100:120"]) == 1
 
