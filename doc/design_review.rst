@@ -173,3 +173,13 @@ runs in doc/results.rst, which name their core.
        (doc/failures.rst).
      - wake bench at every corner, row wake_peak (1.3 at most): 1.15, 1.14 and 1.17 at typ,
        slow and fast; bias_error_mc, all 30 samples of the CI draw
+   * - 22
+     - The model as planned reads I1, IB, I2, IC and the null, and leaves out the servo's
+       systematic offset. At typ that offset is -0.125 mV over IBIAS·R1 of 12.2 mV, so IC sits
+       1.0 % under 30·IBIAS, and the model read 1.82 pp from the transistors against the 2 pp
+       of model_null.
+     - minor
+     - The servo's offset from the null run is an input of the model (IE = 30·(IBIAS +
+       offset/R1)).
+     - model bench at every corner: 0.77, 0.87 and 0.59 pp at typ, slow and fast; fault
+       d_copy_wide fails model_null at every corner (3.55 to 4.76 pp)
