@@ -323,3 +323,28 @@ apart from an offset of 13.6 um, and ctrl's core is 17.3 um wide. flow/pdn.tcl k
 ring and Metal1 rails, places TopMetal1 straps 8 um apart and leaves TopMetal2 to the ring. The flow
 then ran to the end with no routing or antenna violation.
 
+
+Model: servo offset left out
+----------------------------
+
+The first model bench read model.null_error_diff_pp at 1.82 pp at typ against the row's 2 pp. The
+model's IBIAS was within 0.7 % of the probed one, but IC on transistors sat 1.1 % under 30·IBIAS.
+The servo's systematic offset (-0.125 mV, printed by the null bench) holds the stage's emitters
+below IBIAS·R1. With the offset read from the null run as an input, the model agrees within 0.77,
+0.87 and 0.59 pp at typ, slow and fast.
+
+Model bench: DC sweep after a transient
+---------------------------------------
+
+The unit deck first measured its two cap_cmim with a short transient and then swept VBE. Every
+junction current in the sweep came out with about 0.1 uA of noise of either sign, so the fits read
+n near 0.8 and RE in kilohms at the low currents of stack A. The same sweep without the transient
+before it was clean to picoamperes. The transient now runs after the sweeps.
+
+Model bench: a warning read as a figure
+---------------------------------------
+
+A NumPy warning on the model bench's standard error carried the source line
+"impedance = np.where(...)", which signoff read as a figure named impedance. The base network's
+impedance is now computed without dividing by zero at DC, so the bench prints nothing but its
+figures and its errors.
