@@ -50,7 +50,8 @@ netlists, which gave the same worst values.
 | seq_hold, seq_atest, seq_start (project) | 1 uA, 1 mV, 0.98 to 1.02 | | 4.3 nA, 125 uV, 1.000 | 29.3 nA, 151 uV, 1.000 | met |
 | logic_bench, logic_reset (Icarus, RTL and mapped netlist) | 0 | 0 failures, 0 unknown | | | met |
 | flow_slack_slow, flow_slack_fast, flow_violations | ≥ 0 ns, 0 | +0.190 ns, +0.081 ns, 0 | | | met |
-| model_null, model_iip3_flat | 2 pp, 3 dB | | | | pending: amebias.model is not part of this cut (signoff/pending) |
+| model_null (model against transistors) | ≤ 2 pp | 0.77 pp | 0.87 pp | 0.59 pp | met |
+| model_iip3_flat (stretch) | ≤ 3 dB | 6.68 dB | | | missed, gates nothing |
 
 The mismatch split, injection runs, crossings, wake attempts and layout are recorded in
 doc/results.rst. Only SIGNOFF PASS is signed off; what is not met stands in signoff/pending.
@@ -62,8 +63,12 @@ On a fresh machine with the tools below, two commands do all the set-up and the 
     make typ     # builds the netlists and the logic, then prints IC, the null current and the error
     make test    # builds everything, runs pytest and the whole sign-off (what CI runs)
 
-Other targets: `make corners`, `make mc SEED=7`, `make wake`, `make testmode`, `make heat` and
-`make iip3-sweep`; `make plots` redraws the datasheet's plots from the last typ and sweep runs.
+Other targets: `make corners`, `make mc SEED=7`, `make wake`, `make testmode`, `make heat`,
+`make temps` and `make iip3-sweep`; `make plots` redraws the datasheet's plots from the last runs of
+those targets, and needs matplotlib (`pip install .[plots]`).
+`make inject` and then `make model-params` write the model's parameter file from the model bench at
+typ and the injection runs, and `make model` runs `python -m amebias.model --temp -40:85 --mc 500`
+on it.
 `make core` draws and extracts the core and reruns the null bench on it.
 `make logic-bench` runs the Icarus testbenches of ctrl on the RTL and on the mapped netlist, and
 `make flow` places and routes the mapped netlist with OpenROAD-flow-scripts into build/flow (about
@@ -85,7 +90,7 @@ PASS is signed off. Rows not met yet and parts not built yet stand in signoff/pe
 | tb/ | Icarus testbenches of ctrl (input sequences, power-down reset) and their runner |
 | flow/ | OpenROAD-flow-scripts configuration, constraints and final timing and antenna checks for ctrl |
 | bench/ | ngspice benches, one a figure group |
-| amebias/ | the product's measurement code: the gm3 null, two-tone IIP3 and the routed logic's figures |
+| amebias/ | the product's measurement code (the gm3 null, two-tone IIP3, the routed logic's figures) and the model of bias error and IIP3 |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | doc/ | datasheet, design review, results of the recorded runs, design failures, plots |
