@@ -45,16 +45,51 @@ names that file.
   to ATEST. That segment carries I2 = 10·IREF and is a tenth of R1, so ATEST/IREF reads R1. TM has no
   effect while PD is high.
 
+## Electrical characteristics
+
+Figures are from `signoff sim` runs and the whole sign-off run named in doc/results.rst, on the
+extracted core with every other block simulated from its schematic. Min and max are the worst of
+the typ, slow and fast corners (ss at -40 C and 3.0 V, ff at 85 C and 3.6 V, with VRX at 1.2 V
+plus or minus 10 %).
+
+| Parameter | Condition | Min | Typ | Max | Unit | Bench |
+|---|---|---|---|---|---|---|
+| Collector current IC | 27 C, tt, 3.3 V | | 1.009 | | mA | null |
+| Null current of the stage | 27 C, tt | | 0.996 | | mA | null |
+| Bias error against the gm3 null | three corners | +1.08 | +1.30 | +1.30 | % | null |
+| Bias error against the gm3 null | tt, 3.3 V, -40 to 85 C | +1.18 | +1.30 | +1.43 | % | null (make temps) |
+| Bias error, mismatch | 30 fixed seeds at typ | -10.70 | +1.06 (mean) | +12.76 | % | null, sigma 5.88 % |
+| Largest npn13G2 VCE | three corners | | 1.18 | 1.30 | V | null |
+| Two-tone IIP3 | 2.40 and 2.42 GHz, -30 dBm a tone from 50 ohm | -2.31 | +0.78 | | dBm | iip3 |
+| IM3 sideband from IC drift | IIP3 window | | -86.2 | -80.8 | dBc | iip3 |
+| ATEST reading of R1 | TM high, 10 Mohm and 10 pF | +5.48 | +5.49 | +5.69 | % of R1 | atest |
+| IC change with TM raised | | | 0.0001 | | % | atest |
+| Wake-up to 2 % of IC | slow, from PD falling | | | 0.815 | us | wake |
+| IC peak at wake-up over final | three corners | 1.14 | 1.15 | 1.17 | | wake |
+| Bias supply current, VDD and VDDD | typ, PD low, stage excluded | | 0.821 | | mA | supply |
+| Power-down current, VDD, VDDD and VRX | fast, PD high, stage and IREF source included | | | 0.037 | uA | supply |
+| Phase margin, stacks A and B | three corners | 54.1 | 59.7, 78.5 | | deg | stab |
+| Phase margin, servo and IREF input | three corners | 52.9 | 54.0, 59.6 | | deg | stab |
+| Model against transistors, null error | three corners | 0.59 | 0.77 | 0.87 | pp | model |
+
 ## Main values
 
 | Quantity | Value |
 |---|---|
 | Stage | 30 units of npn13G2 (Nx = 1), each with R1 of ten 36 ohm rsil segments |
-| Null current at 27 C | 0.996 mA (null bench at typ, extracted core) |
-| Bias error, -40 to 85 C | +1.43 to +1.18 % at tt and 3.3 V (make temps, extracted core) |
 | Replica current I2 | 10·IREF = 200 uA |
 | Stack ratio A | 10, with R = 4.6·R1 in both stacks |
-| Bias supply current | 0.821 mA at typ (supply bench, extracted core) |
+| Divider | IBIAS = I1·x/(x + D), D = 0.46·(IB - I1), x = I2/10 |
+
+## Model
+
+amebias.model computes I1, IB, IBIAS, IC and the null of the stage from the design's equations,
+with device parameters fitted to single npn13G2 units, R1 and the base network's parts simulated at
+the same corner (doc/results.rst, Model against transistors). `python -m amebias.model --temp
+-40:85 --mc 500` sweeps temperature and 500 mismatch draws from the parameter file that
+`make model-params` writes. Its bias error agrees with the transistors' within 0.9 pp at the three
+corners. Its IIP3 leaves out the base-collector capacitance and reads 8 to 17 dB above the iip3
+bench, so it is used for trends only.
 
 ## Known limits of this cut
 
@@ -67,4 +102,5 @@ names that file.
   counted (make heat, extracted core).
 - At the crossing slow_bcs IC peaks at about 4 times its final value for some 10 ns at wake-up, and
   the ATEST reading is +12.5 % off at fast_low (make crossings, doc/results.rst).
-- The Python model is not part of this cut.
+- The model's IIP3 is far above the transistors' and moves by up to 8.7 dB over temperature, so
+  the stretch row model_iip3_flat is missed (doc/results.rst).
