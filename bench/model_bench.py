@@ -1,7 +1,6 @@
 import argparse
 import importlib.util
 import json
-import math
 import os
 import re
 import sys

@@ -1,4 +1,3 @@
-import copy
 import importlib.util
 import json
 import math
