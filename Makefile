@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEED ?= 7
 JOBS ?= 8
 
-.PHONY: all netlist logic logic-bench flow typ corners mc crossings wake testmode heat iip3-sweep mc-split inject plots core test pytest signoff clean
+.PHONY: all netlist logic logic-bench flow typ corners mc crossings wake testmode heat iip3-sweep iip3-spacing mc-split inject plots core test pytest signoff clean
 
 all: netlist logic build/core/core_pex.spice
 
@@ -63,6 +63,14 @@ OFFSETS := -1.8m,-1.2m,-0.6m,0,0.6m,1.2m,1.8m
 iip3-sweep: all
 	signoff sim -j $(JOBS) --out build/sweep_null $(CONFIG) null --corner typ,slow --samples 0 | tee build/iip3_sweep.log
 	signoff sim -j $(JOBS) --out build/sweep_iip3 $(CONFIG) iip3_sweep --corner typ,slow --samples 0 --at voff=$(OFFSETS) | tee -a build/iip3_sweep.log
+
+# IIP3 at typ and slow against tone spacing, since the servo's bandwidth decides the closer tones.
+# The table is printed even when a run fails, so that the failed runs are listed in it.
+SPACINGS := 2e6,5e6,20e6
+iip3-spacing: all
+	bash -o pipefail -c 'signoff sim -j $(JOBS) --out build/iip3_spacing $(CONFIG) iip3 --corner typ,slow --samples 0 --at spacing=$(SPACINGS) | tee build/iip3_spacing.log'; \
+	sim=$$?; $(PYTHON) -m amebias.spacing build/iip3_spacing/spec/iip3 >build/iip3_spacing.txt; table=$$?; \
+	cat build/iip3_spacing.txt; test $$sim -eq 0 -a $$table -eq 0
 
 # Crossing corners outside CI, recorded in doc/results.rst: ss at -40 C and 3.6 V, ff at 85 C and
 # 3.0 V, then ss and ff with the passives at the other extreme. iip3 is left out for its run time.

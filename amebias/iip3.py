@@ -1,9 +1,10 @@
+import re
 import sys
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .io import MeasurementError, note, parser, read_wrdata, run
+from .io import MeasurementError, is_number, note, parser, read_lines, read_wrdata, run
 
 PROGRAM = "amebias.iip3"
 
@@ -12,8 +13,9 @@ F2_HZ = 2.42e9
 PIN_DBM = -30.0  # each tone, available from 50 ohm
 T0_S = 30e-9
 FLOOR_BAND_HZ = (2.0e9, 2.8e9)
-POINTS = 4096  # uniform samples per window after the cubic spline
+SAMPLE_RATE_HZ = 4096 / 50e-9  # uniform samples after the cubic spline, 4096 in a 20 MHz beat
 BEAT_HARMONICS = 4
+TONE_NAMES = ("f1_hz", "f2_hz")
 
 
 # INPUTS
@@ -27,9 +29,33 @@ def waveforms(path):
     return time, data[:, 1], data[:, 2], (data[:, 3] if data.shape[1] == 4 else None)
 
 
+def read_tones(path):
+    """Lower and upper tone in Hz from the lines 'f1_hz = number' and 'f2_hz = number' of the bench."""
+    values = {}
+    for number, line in enumerate(read_lines(path), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match[1] not in TONE_NAMES or not is_number(match[2]):
+            raise MeasurementError(f"{path}, line {number}: expected 'f1_hz = number' or 'f2_hz = number', "
+                                   f"found '{line.strip()}'")
+        if match[1] in values:
+            raise MeasurementError(f"{path}, line {number}: {match[1]} is given twice")
+        values[match[1]] = float(match[2])
+
+    missing = [name for name in TONE_NAMES if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no {' and no '.join(missing)}")
+    lower, upper = (values[name] for name in TONE_NAMES)
+    if not 0 < lower < upper:
+        raise MeasurementError(f"{path}: the tones need 0 < f1_hz < f2_hz, found {lower:g} and {upper:g}")
+    return lower, upper
+
+
 def resample(time, values, start, period):
-    """Values on POINTS uniform instants of [start, start + period), by cubic spline."""
-    return CubicSpline(time, values)(start + np.arange(POINTS) * period / POINTS)
+    """Values on uniform instants of [start, start + period), by cubic spline."""
+    points = int(round(period * SAMPLE_RATE_HZ))
+    return CubicSpline(time, values)(start + np.arange(points) * period / points)
 
 
 # SPECTRUM
@@ -70,13 +96,14 @@ def drift_fraction(current):
 def measure(folder, arguments):
     path = folder / "iip3_tran.txt"
     time, out, base, current = waveforms(path)
-    period = 1 / (arguments.f2 - arguments.f1)
+    lower, upper = read_tones(folder / arguments.tones) if arguments.tones else (arguments.f1, arguments.f2)
+    period = 1 / (upper - lower)
     start = arguments.t0
     if time[0] > start or time[-1] < start + period * (1 - 1e-9):
         raise MeasurementError(f"{path}: data span {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, "
                                f"the window {start * 1e9:g} to {(start + period) * 1e9:g} ns")
 
-    tone1, tone2 = bin_of(arguments.f1, period), bin_of(arguments.f2, period)
+    tone1, tone2 = bin_of(lower, period), bin_of(upper, period)
     tones = [tone1, tone2]
     im3 = [2 * tone1 - tone2, 2 * tone2 - tone1]
     im5 = [3 * tone1 - 2 * tone2, 3 * tone2 - 2 * tone1]
@@ -109,12 +136,18 @@ def measure(folder, arguments):
 
 def main(argv=None):
     options = parser(PROGRAM, "two-tone IIP3 of the stage from a coherent FFT")
-    options.add_argument("--f1", type=float, default=F1_HZ, help="lower tone in Hz (default 2.40e9)")
-    options.add_argument("--f2", type=float, default=F2_HZ, help="upper tone in Hz (default 2.42e9)")
+    options.add_argument("--f1", type=float, help="lower tone in Hz (default 2.40e9)")
+    options.add_argument("--f2", type=float, help="upper tone in Hz (default 2.42e9)")
+    options.add_argument("--tones", help="file in the run folder with the lines 'f1_hz = number' and "
+                         "'f2_hz = number', in place of --f1 and --f2")
     options.add_argument("--pin", type=float, default=PIN_DBM,
                          help="available power of each tone from 50 ohm in dBm (default -30)")
     options.add_argument("--t0", type=float, default=T0_S, help="window start in s (default 30e-9)")
     arguments = options.parse_args(argv)
+    if arguments.tones and (arguments.f1 is not None or arguments.f2 is not None):
+        options.error("give the tones either by --tones or by --f1 and --f2")
+    arguments.f1 = F1_HZ if arguments.f1 is None else arguments.f1
+    arguments.f2 = F2_HZ if arguments.f2 is None else arguments.f2
     if not 0 < arguments.f1 < arguments.f2:
         options.error("tones need 0 < f1 < f2")
     return run(PROGRAM, arguments, measure)

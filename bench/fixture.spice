@@ -27,10 +27,11 @@ R1 mid B 3.016
 .ends coil
 
 * TWO TONES
-* 2.40 and 2.42 GHz at 20 mV peak EMF each, -30 dBm available, behind 50 ohm.
-.subckt two_tone OUT
+* 2.40 GHz and 2.40 GHz plus the spacing (20 MHz unless given) at 20 mV peak EMF each, -30 dBm
+* available, behind 50 ohm.
+.subckt two_tone OUT spacing=20e6
 VT1 t1 0 dc 0 sin(0 20m 2.40g)
-VT2 t2 t1 dc 0 sin(0 20m 2.42g)
+VT2 t2 t1 dc 0 sin(0 20m {2.40g + spacing})
 RS t2 OUT 50
 .ends two_tone
 

@@ -1,4 +1,4 @@
-amebias iip3: two tones at 2.40 and 2.42 GHz, -30 dBm each from 50 ohm
+amebias iip3: two tones at 2.40 GHz and 2.40 GHz plus the spacing, -30 dBm each from 50 ohm
 .include spice/amebias.spice
 .include bench/fixture.spice
 
@@ -23,7 +23,11 @@ RAT atest 0 10Meg
 CAT atest 0 10p
 
 * TONES
-XTONE rfin two_tone
+* The window opens at 250 ns and lasts one beat period, so the run stops one beat after it opens.
+.param spacing=20e6
+.csparam tone_upper={2.40g + spacing}
+.csparam stop={250n + 1/spacing}
+XTONE rfin two_tone spacing={spacing}
 
 * IC FOR DRIFT
 BIC icm 0 v=i(vic)
@@ -46,9 +50,18 @@ save v(rfout) v(xdut.xl.xstage.base) v(icf) i(vic)
 op
 let ic_ma = i(vic) * 1e3
 echo "ic_ma = $&ic_ma"
-* 250 ns lets the servo take up the tones' rectified current before the 50 ns window opens; 5 ps
-* steps keep the numerical floor near -115 dBc.
-tran 5p 300n 0 5p
+
+* 250 ns lets the servo take up the tones' rectified current before the window opens; 5 ps steps
+* keep the numerical floor near -115 dBc.
+tran 5p $&stop 0 5p
 wrdata iip3_tran.txt v(rfout) v(xdut.xl.xstage.base) v(icf)
+
+* TONE FILE
+* Written last because numdgt also widens wrdata's columns. print is used because echo keeps only
+* six digits, too few to put the tones on their bins.
+set numdgt=12
+let f1_hz = 2.40e9
+let f2_hz = tone_upper
+print f1_hz f2_hz > iip3_tones.txt
 .endc
 .end

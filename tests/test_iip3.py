@@ -73,6 +73,47 @@ def test_window_start_option():
     assert "data span" in failure(CASES / "iip3_cubic", "--t0", "20e-9")
 
 
+# TONE SPACING
+def test_tones_from_file():
+    result = measure(CASES / "iip3_spacing", "--tones", "iip3_tones.txt")
+    im3 = expected_im3_dbc(0.01, 0.01)
+    assert result["im3_dbc"] == pytest.approx(im3, abs=0.05)
+    assert result["iip3_dbm"] == pytest.approx(-30 - im3 / 2, abs=0.05)
+    assert result["floor_dbc"] < -100
+
+
+def test_tone_options_agree_with_file():
+    given = measure(CASES / "iip3_spacing", "--f2", "2.41e9")
+    assert given == measure(CASES / "iip3_spacing", "--tones", "iip3_tones.txt")
+
+
+def test_missing_tone_file():
+    assert "absent.txt: file is missing" in failure(CASES / "iip3_spacing", "--tones", "absent.txt")
+
+
+def test_garbled_tone_file():
+    message = failure(CASES / "iip3_spacing", "--tones", "tones_garbled.txt")
+    assert "tones_garbled.txt, line 2: expected 'f1_hz = number' or 'f2_hz = number'" in message
+
+
+@pytest.mark.parametrize("text, message", [
+    ("f1_hz = 2.4e9\n", "no f2_hz"),
+    ("f1_hz = 2.4e9\nf1_hz = 2.4e9\nf2_hz = 2.41e9\n", "line 2: f1_hz is given twice"),
+    ("f1_hz = 2.41e9\nf2_hz = 2.4e9\n", "the tones need 0 < f1_hz < f2_hz"),
+    ("", "no f1_hz and no f2_hz"),
+])
+def test_incomplete_tone_file(tmp_path, text, message):
+    (tmp_path / "iip3_tran.txt").write_text((CASES / "iip3_spacing" / "iip3_tran.txt").read_text())
+    (tmp_path / "iip3_tones.txt").write_text(text)
+    assert message in failure(tmp_path, "--tones", "iip3_tones.txt")
+
+
+def test_tones_given_twice():
+    run = cli("--dir", str(CASES / "iip3_spacing"), "--tones", "iip3_tones.txt", "--f2", "2.41e9")
+    assert run.returncode == 2
+    assert "either by --tones or by --f1 and --f2" in run.stderr
+
+
 # DRIFT
 def test_linear_ramp_drift():
     result = measure(CASES / "iip3_drift")

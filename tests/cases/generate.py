@@ -65,9 +65,9 @@ def uneven_time(seed=7, start=24e-9, stop=80e-9, step=10e-12):
     return np.append(time, stop)
 
 
-def two_tone(time, tone1, tone2, linear=0.0258, square=0.3, cube=-0.11):
+def two_tone(time, tone1, tone2, linear=0.0258, square=0.3, cube=-0.11, upper=2.42e9):
     """Base voltage and collector current of out = I0 + a1 x + a2 x^2 + a3 x^3."""
-    swing = tone1 * np.cos(2 * np.pi * 2.40e9 * time + 0.4) + tone2 * np.cos(2 * np.pi * 2.42e9 * time + 1.9)
+    swing = tone1 * np.cos(2 * np.pi * 2.40e9 * time + 0.4) + tone2 * np.cos(2 * np.pi * upper * time + 1.9)
     burst = 1e-4 * np.exp(-0.5 * ((time - 27e-9) / 0.5e-9) ** 2) * np.sin(2 * np.pi * 2.5e9 * time)
     out = 1e-3 + linear * swing + square * swing**2 + cube * swing**3 + burst
     return 0.787 + swing, out
@@ -91,6 +91,15 @@ def iip3_cases():
     garbled[24] = " ".join(garbled[24].split()[:2])
     (HERE / "iip3_garbled").mkdir(exist_ok=True)
     (HERE / "iip3_garbled" / "iip3_tran.txt").write_text("\n".join(garbled) + "\n")
+
+    # 10 MHz spacing, so a 100 ns window, with the tone file as the bench prints it.
+    time = uneven_time(stop=135e-9)
+    base, out = two_tone(time, 0.01, 0.01, upper=2.41e9)
+    write(HERE / "iip3_spacing" / "iip3_tran.txt", names, [time, out, base], digits=8)
+    (HERE / "iip3_spacing" / "iip3_tones.txt").write_text("f1_hz = 2.400000000000e+09\n"
+                                                          "f2_hz = 2.410000000000e+09\n")
+    (HERE / "iip3_spacing" / "tones_garbled.txt").write_text("f1_hz = 2.400000000000e+09\n"
+                                                             "f2_hz = 2.41O000000000e+09\n")
 
 
 if __name__ == "__main__":
