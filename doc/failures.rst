@@ -323,3 +323,35 @@ apart from an offset of 13.6 um, and ctrl's core is 17.3 um wide. flow/pdn.tcl k
 ring and Metal1 rails, places TopMetal1 straps 8 um apart and leaves TopMetal2 to the ring. The flow
 then ran to the end with no routing or antenna violation.
 
+
+Servo follower at 30 uA: no operating point at slow
+---------------------------------------------------
+
+With the follower's sink cut from 90 to 30 uA (MNS at six fingers) and the Miller capacitor at
+1.5 pF, the iip3 bench read +3.02 dBm at typ and +2.74 dBm at fast, but at slow ngspice found no
+operating point. Gmin and source stepping failed, and the transient operating point then stopped
+with a time step too small, with singular-matrix warnings at a junction of the extracted core. The
+cause was not traced further in this run. An attempt without a figure at every corner cannot be
+kept, so the sink went to 45 uA (nine fingers) in the next attempt.
+
+IIP3 at close tone spacing
+--------------------------
+
+make iip3-spacing read -7.63 and -6.79 dBm at typ and -10.06 and -9.66 dBm at slow for tones 2 and
+5 MHz apart, against +0.78 and -2.31 dBm at 20 MHz. At those spacings the beat lies at or below the
+servo's crossover, so the servo moves VB by several times the beat at VE and far from opposite
+phase. The emitter impedance that the stage sees at the beat is then no longer the one that sets
+the DC null. No fix is in this cut. It would need the servo to follow
+only frequencies below the closest spacing, which the 1 us wake at slow does not allow with the
+present loop.
+
+Servo follower at 45 uA: wake peak at slow
+------------------------------------------
+
+With MNS at 45 uA and the Miller capacitor at 1.5 pF, IIP3 rose by 1.3 to 1.5 dB at every corner
+(+2.05, -0.85 and +1.71 dBm at typ, slow and fast) and the servo's phase margin rose to 59 to 60
+degrees, but the wake bench at slow read a peak IC of 1.35 times its final value, over the 1.3 of
+wake_peak (1.14 before). The likely cause is that the weaker sink and the slower servo both let VB
+run further above its final value before the loop pulls it back, but the two were not run apart.
+The change was reverted. A fix would have to limit VB during wake, for example by a stronger sink
+switched on only while PRE is high.
