@@ -160,8 +160,13 @@ runs in doc/results.rst, which name their core.
    * - 20
      - IIP3 lost in the base network (+9.3 dBm alone, +1.15 dBm held by the servo).
      - major
-     - Not covered yet. IIP3 now reads +0.15 dBm at typ, 0.15 dB over the row.
-     - iip3 at every corner; make iip3-spacing is not written
+     - Not fixed. Past its 4 MHz crossover the servo still moves VB with the beat at VE (VB/VE
+       0.575 at 20 MHz, 2.36 at 5 MHz, 7.32 at 2 MHz, bench iip3_beat at typ), which takes away
+       part of the emitter degeneration at the beat. Three attempts on the servo were reverted;
+       the best (Miller 1.5 pF, follower sink 45 uA) read +2.05, -0.85 and +1.71 dBm but a wake
+       peak of 1.35 at slow (doc/failures.rst).
+     - iip3 at every corner: +0.78, -2.31 and +0.39 dBm at 20 MHz spacing; make iip3-spacing at
+       typ and slow: -7.63 and -10.06 dBm at 2 MHz, -6.79 and -9.66 dBm at 5 MHz
 
    * - 21
      - IC burst at wake-up: with the servo's Miller capacitor floating in power-down, VB
