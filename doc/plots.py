@@ -21,6 +21,7 @@ SWEEP_LOG = BUILD / "iip3_sweep.log"
 TEMPS_CSV = BUILD / "temps.csv"
 MODEL_TEMPS_CSV = BUILD / "model_temps.csv"
 WAKE_RUN = BUILD / "signoff/amebias.sim.wake/spec/wake/slow"
+SPACING_TABLE = BUILD / "iip3_spacing.txt"
 
 PD_FALL_S = 5.001e-6  # end of the PD edge in bench/wake.sp
 WAKE_BAND = 0.02
@@ -125,12 +126,40 @@ def wake_plot():
     figure.savefig(OUT / "wake_slow.png")
 
 
+# IIP3 AGAINST TONE SPACING
+def spacing_plot():
+    rows = [line.split() for line in SPACING_TABLE.read_text().splitlines()[1:] if line.strip()]
+    try:
+        points = [(row[0], float(row[1]), float(row[2])) for row in rows]
+    except (IndexError, ValueError):
+        sys.exit(f"{SPACING_TABLE}: unreadable table; run make iip3-spacing")
+    if not points:
+        sys.exit(f"{SPACING_TABLE}: no rows; run make iip3-spacing")
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in ("typ", "slow"):
+        chosen = sorted((spacing, iip3) for name, spacing, iip3 in points if name == corner)
+        axes.plot([x for x, _ in chosen], [y for _, y in chosen], marker="o", label=corner)
+    axes.axhline(0, color="tab:blue", linewidth=0.6, linestyle=":", label="iip3_typ, 0 dBm")
+    axes.axhline(-5, color="tab:orange", linewidth=0.6, linestyle=":", label="iip3, -5 dBm")
+    axes.set_xscale("log")
+    axes.set_xticks([2, 5, 10, 20], labels=["2", "5", "10", "20"])
+    axes.minorticks_off()
+    axes.set_xlabel("Tone spacing (MHz)")
+    axes.set_ylabel("IIP3 (dBm)")
+    axes.set_title("IIP3 against tone spacing, iip3 bench", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "iip3_spacing.png")
+
+
 # Every input is checked before the first plot is drawn, to avoid a partial set from a missing run.
 PLOTS = {
     "null_typ": (null_plot, NULL_RUN / "null_dc.txt", "make typ"),
     "iip3_sweep": (sweep_plot, SWEEP_LOG, "make iip3-sweep"),
     "bias_temp": (temperature_plot, TEMPS_CSV, "make temps"),
     "wake_slow": (wake_plot, WAKE_RUN / "wake_ic.txt", "make wake"),
+    "iip3_spacing": (spacing_plot, SPACING_TABLE, "make iip3-spacing"),
 }
 
 

@@ -64,7 +64,8 @@ On a fresh machine with the tools below, two commands do all the set-up and the 
     make test    # builds everything, runs pytest and the whole sign-off (what CI runs)
 
 Other targets: `make corners`, `make mc SEED=7`, `make wake`, `make testmode`, `make heat`,
-`make temps` and `make iip3-sweep`; `make plots` redraws the datasheet's plots from the last runs of
+`make temps`, `make iip3-sweep` and `make iip3-spacing` (IIP3 at typ and slow with the tones 2, 5 and
+20 MHz apart); `make plots` redraws the datasheet's plots from the last runs of
 those targets, and needs matplotlib (`pip install .[plots]`).
 `make inject` and then `make model-params` write the model's parameter file from the model bench at
 typ and the injection runs, and `make model` runs `python -m amebias.model --temp -40:85 --mc 500`

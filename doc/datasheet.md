@@ -12,7 +12,11 @@ README's results table.
 
 ![Bias error against temperature at tt and 3.3 V, extracted core and schematic stage, make temps on commit 7f85110](bias_temp.png)
 
+![IIP3 against tone spacing at typ and slow, extracted core and schematic stage, make iip3-spacing on commit 64d401b](iip3_spacing.png)
+
 ![IC after PD falls at slow with the 2 % band, extracted core and schematic stage, make wake on commit 7f85110](wake_slow.png)
+
+![The drawn core: both stacks, the replica and every R1 segment in common centroid, layout/core.tcl (make core-png)](core_layout.png)
 
 The plots are drawn by doc/plots.py (make plots) from the runs named in their captions. The bias
 error plot adds a curve of the Python model when build/model_temps.csv exists, and its legend then
@@ -61,6 +65,8 @@ plus or minus 10 %).
 | Bias error, mismatch | 30 fixed seeds at typ | -10.70 | +1.06 (mean) | +12.76 | % | null, sigma 5.88 % |
 | Largest npn13G2 VCE | three corners | | 1.18 | 1.30 | V | null |
 | Two-tone IIP3 | 2.40 and 2.42 GHz, -30 dBm a tone from 50 ohm | -2.31 | +0.78 | | dBm | iip3 |
+| Two-tone IIP3, tones 5 MHz apart | typ and slow | -9.66 | -6.79 | | dBm | iip3 (make iip3-spacing) |
+| Two-tone IIP3, tones 2 MHz apart | typ and slow | -10.06 | -7.63 | | dBm | iip3 (make iip3-spacing) |
 | IM3 sideband from IC drift | IIP3 window | | -86.2 | -80.8 | dBc | iip3 |
 | ATEST reading of R1 | TM high, 10 Mohm and 10 pF | +5.48 | +5.49 | +5.69 | % of R1 | atest |
 | IC change with TM raised | | | 0.0001 | | % | atest |
@@ -96,8 +102,10 @@ bench, so it is used for trends only.
 - The core is drawn and extracted; the stage, the amplifiers and the other blocks are simulated
   from their schematics.
 - IIP3 at the bias point is +0.78 dBm at typ and -2.31 dBm at slow (iip3 bench, extracted core),
-  because the two-tone optimum of the closed loop lies more than 16 % above the DC null
-  (doc/results.rst).
+  because the servo still follows the beat above its 4 MHz crossover and the two-tone optimum of
+  the closed loop lies more than 16 % above the DC null (doc/results.rst).
+- With the tones 5 MHz apart or closer IIP3 falls under the 0 dBm and -5 dBm of the rows, which
+  are judged at 20 MHz (make iip3-spacing, signoff/pending).
 - The replica's self-heating adds 0.67 to 0.93 pp of bias error with every bias junction's heating
   counted (make heat, extracted core).
 - At the crossing slow_bcs IC peaks at about 4 times its final value for some 10 ns at wake-up, and
