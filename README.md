@@ -27,9 +27,9 @@ to the same drop over R1/30 as IBIAS makes over R1.
 The core (both stacks, the replica and every R1 segment) is drawn by layout/core.tcl, and every
 bench simulates its extraction; the stage and the other blocks are schematic. `signoff run
 signoff/core.toml` passes DRC, LVS, its own row and its layout fault on the drawn core. The figures below are from `bash .ci/run`
-on a clean clone of this design (extracted core), which ended SIGNOFF OPEN with every row met but
-model_null; the typ, slow and fast split of a row comes from `signoff sim` runs of the same
-netlists, which gave the same worst values.
+on a clean clone of this design (extracted core), which ended SIGNOFF PASS on both configurations,
+with every binding row met and the two stretch rows missed; the typ, slow and fast split of a row
+comes from `signoff sim` runs of the same netlists, which gave the same worst values.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -53,8 +53,10 @@ netlists, which gave the same worst values.
 | model_null (model against transistors) | ≤ 2 pp | 0.77 pp | 0.87 pp | 0.59 pp | met |
 | model_iip3_flat (stretch) | ≤ 3 dB | 6.68 dB | | | missed, gates nothing |
 
-The mismatch split, injection runs, crossings, wake attempts and layout are recorded in
-doc/results.rst. Only SIGNOFF PASS is signed off; what is not met stands in signoff/pending.
+The mismatch split, injection runs, crossings, wake attempts, IIP3 against tone spacing, the base
+network attempts, the model's sweeps and the layout are recorded in doc/results.rst. Only SIGNOFF
+PASS is signed off. What is not met stands in signoff/pending, which CI prints: the stretch rows,
+IIP3 with the tones 5 MHz apart or closer, and three crossing cases.
 
 ## Running it
 
