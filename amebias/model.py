@@ -92,11 +92,11 @@ def junction_from(record):
 
 
 # STACKS
-def stack_a(few, many, r1, offset=0.0):
-    """I1 from I1·k·R1 = VBE(I1/8) - VBE(I1/80) + offset."""
+def stack_a(few, many, r1):
+    """I1 from I1·k·R1 = VBE(I1/8) - VBE(I1/80)."""
     current = many.nvt() * math.log(RATIO_A) / (K_R * r1)
     for _ in range(100):
-        updated = (few.vbe(current / FEW_A) - many.vbe(current / (FEW_A * RATIO_A)) + offset) / (K_R * r1)
+        updated = (few.vbe(current / FEW_A) - many.vbe(current / (FEW_A * RATIO_A))) / (K_R * r1)
         if not updated > 0:
             raise ModelError(f"stack A has no positive solution ({updated:g} A)")
         if abs(updated - current) < 1e-15:
@@ -105,9 +105,9 @@ def stack_a(few, many, r1, offset=0.0):
     return current
 
 
-def stack_b(replica, diode, r1, i2, ir1, offset=0.0):
-    """IB from IB·k·R1 = VBE_R(I2) - VBE_B(I2/10) + offset, the replica's RE included."""
-    current = (replica.vbe(i2) - diode.vbe(ir1) + offset) / (K_R * r1)
+def stack_b(replica, diode, r1, i2, ir1):
+    """IB from IB·k·R1 = VBE_R(I2) - VBE_B(I2/10), the replica's RE included."""
+    current = (replica.vbe(i2) - diode.vbe(ir1)) / (K_R * r1)
     if not current > 0:
         raise ModelError(f"stack B has no positive solution ({current:g} A)")
     return current
@@ -145,9 +145,8 @@ def null_current(stage, r1, rt):
 
 
 # CORNER
-def evaluate(corner, offsets=None):
+def evaluate(corner):
     """Every current of the bias chain and the null error at one temperature's parameters."""
-    offsets = offsets or {}
     try:
         r1, rt = float(corner["r1"]), float(corner["rt"])
         i2, ir1, x = (float(corner["currents"][name]) for name in ("i2", "ir1", "x"))
@@ -159,9 +158,9 @@ def evaluate(corner, offsets=None):
     if min(r1, rt, i2, ir1, x) <= 0:
         raise ModelError("resistances and currents must be positive")
 
-    i1 = stack_a(junctions["few"], junctions["many"], r1, offsets.get("stack_a", 0.0))
-    ib = stack_b(junctions["replica"], junctions["diode"], r1, i2, ir1, offsets.get("stack_b", 0.0))
-    ibias, d = divider(i1, ib, x, offsets.get("divider", 0.0))
+    i1 = stack_a(junctions["few"], junctions["many"], r1)
+    ib = stack_b(junctions["replica"], junctions["diode"], r1, i2, ir1)
+    ibias, d = divider(i1, ib, x)
     ic = collector(ibias, junctions["stage"], r1, servo_offset)
     inull = null_current(junctions["stage"], r1, rt)
     return {"i1": i1, "ib": ib, "d": d, "ibias": ibias, "ic": ic, "inull": inull,
@@ -200,7 +199,7 @@ def two_tone(stage, r1, rt, ic, follower_ohm, vb_farad, block_farad, emf=TONE_EM
     nvt = stage.nvt()
     series = stage.re + r1 * (1 + 1 / stage.beta)
     unit_target = ic / UNITS
-    level = stage.vbe(unit_target) + series * unit_target - stage.re * unit_target
+    level = stage.vbe(unit_target) + r1 * (1 + 1 / stage.beta) * unit_target
     base = np.full(SAMPLES, level)
     current = np.full(SAMPLES, unit_target)
     for _ in range(ITERATIONS):

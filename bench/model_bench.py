@@ -57,14 +57,7 @@ def probe_lines(prefix):
 
 
 def with_probes(deck_lines):
-    prefix = variant.top_prefix(deck_lines)
-    inside = False
-    for index, line in enumerate(deck_lines):
-        word = line.split()[0].lower()
-        inside = inside or word == ".control"
-        if inside and word == "tran":
-            return deck_lines[:index + 1] + probe_lines(prefix) + deck_lines[index + 1:]
-    fail("the null bench's control block runs no transient")
+    return variant.after_first_transient(deck_lines, probe_lines(variant.top_prefix(deck_lines)))
 
 
 def read_probes(log):
@@ -120,7 +113,7 @@ def unit_deck(header_name, netlist, cell_text, probes, figures, temp_c):
         "model bench: npn13G2 units, R1 and the base network's parts",
         f".include {header_name}",
         f'.include "{netlist}"',
-        f"VB b 0 0.7",
+        "VB b 0 0.7",
         f"VCS cs 0 {probes['vce_stage']:.6g}",
         f"XQS cs b es 0 npn13G2 selft=0 dtemp={figures['stage_dtemp_k']:.6g} Nx=1",
         "VES es 0 0",

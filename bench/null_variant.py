@@ -436,6 +436,11 @@ def add_probes(deck_lines, devices):
         vector = f"@n.{prefix}.{target}.n{geometry['model']}"
         measures += [f"let probe_gm = {vector}[gm]", f"let probe_ids = {vector}[ids]",
                      f'echo "probe {target} $&probe_gm $&probe_ids"']
+    return after_first_transient(deck_lines, measures)
+
+
+def after_first_transient(deck_lines, measures):
+    """The deck with measures placed right after the first transient of its control block."""
     inside = False
     for index, line in enumerate(deck_lines):
         word = line.split()[0].lower()
