@@ -380,3 +380,10 @@ wake_peak (1.14 before). The likely cause is that the weaker sink and the slower
 run further above its final value before the loop pulls it back, but the two were not run apart.
 The change was reverted. A fix would have to limit VB during wake, for example by a stronger sink
 switched on only while PRE is high.
+
+Model bench: no parameters at 27 C off typ
+------------------------------------------
+
+The first model bench runs at slow and fast stopped with "parameter file holds no 27 C". The unit
+deck swept -40 to 85 C in steps of 12.5 C and added only the corner's own temperature, so 27 C,
+the reference of iip3_dev_db, existed at typ alone. The deck now always adds 27 C.
