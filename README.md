@@ -56,7 +56,8 @@ comes from `signoff sim` runs of the same netlists, which gave the same worst va
 The mismatch split, injection runs, crossings, wake attempts, IIP3 against tone spacing, the base
 network attempts, the model's sweeps and the layout are recorded in doc/results.rst. Only SIGNOFF
 PASS is signed off. What is not met stands in signoff/pending, which CI prints: the stretch rows,
-IIP3 with the tones 5 MHz apart or closer, and three crossing cases.
+IIP3 with the tones 5 MHz apart or closer, three crossing cases, and CI's time (36 minutes against
+an aim of 30).
 
 ## Running it
 
