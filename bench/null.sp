@@ -16,10 +16,12 @@ VDDD vddd 0 pwl(0 0 1u {vrx})
 VRX vrx 0 pwl(0 0 1u {vrx})
 
 * CONTROL
-* PD falls at 2 us, after both supplies are up.
-VPD pds 0 pwl(0 0 1u {vrx} 2u {vrx} 2.002u 0)
+* PD falls at 2 us, after both supplies are up. pd_hold = 1 keeps the IP in power-down for the swept
+* stage's run, which does not need it.
+.param pd_hold=0
+VPD pds 0 pwl(0 0 1u {vrx} 2u {vrx} 2.002u {vrx*pd_hold})
 RPD pds pd 1k
-VPDH pdh 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u 0)
+VPDH pdh 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u {vdd*pd_hold})
 VTM tms 0 0
 RTM tms tm 1k
 XIREF iref pdh vdd vdd iref_source
@@ -35,15 +37,16 @@ CAT atest 0 10p
 
 * SWEPT STAGE
 * A second stage, base network driven from a source, collector at VRX. The ramp spans 150 mV
-* around the follower's output at the bias point, runs after the IP has settled, and is slow enough
-* to be a DC transfer (75 uV per 10 ns step).
+* around the follower's output at the bias point in its own run, with the IP held in power-down, and
+* is slow enough to be a DC transfer (0.15 mV per 2 ns step, against the stage's nanosecond time
+* constants).
 * XST2 draws its own mismatch, apart from the stage in XDUT, so in a mismatch run the null is that
 * of the copy. make mc prints how far it moves over the seeds.
 .param vb_low=0.70
 XST2 rfin2 c2 vrx vb2 ve2 0 stage
 RRF2 rfin2 0 50
 VIC2 vrx c2 0
-VB2 vb2 0 pwl(0 {vb_low} 20u {vb_low} 40u {vb_low+0.15})
+VB2 vb2 0 pwl(0 {vb_low} 1.5u {vb_low} 3.5u {vb_low+0.15})
 
 .control
 set num_threads=1
@@ -52,7 +55,7 @@ set wr_vecnames
 save i(vic) i(vic2) v(vb2) v(rfout) v(xdut.ve) v(xdut.xl.a_l) v(xdut.xl.xcore.a2) v(xdut.xl.b_l) v(xdut.xl.b_c) v(xdut.xl.xcore.er) v(xdut.b_r0) v(xdut.xl.xcore.eb) v(xdut.xl.md) v(xdut.xl.mi) v(xdut.xl.xmul.v0) v(xdut.xl.xmul.ca) v(xdut.xl.xmul.cc) v(xdut.xl.xmul.t) v(xdut.xl.xservo.vc) v(xdut.xl.xservo.e2) v(xdut.xl.vb) v(xdut.xl.ibias)
 
 * BIAS POINT
-tran 10n 20u 0 1n uic
+tran 10n 12u 0 2n uic
 let n = length(time) - 1
 let ic = i(vic)[n]
 let vce_stage = v(rfout)[n] - v(xdut.ve)[n]
@@ -91,8 +94,9 @@ wrdata ic.txt icw
 alterparam stage_selft = 0
 alterparam stage_dtemp = $&dtemp
 alterparam vb_low = $&vb_low
+alterparam pd_hold = 1
 reset
-tran 10n 40u 20u 5n uic
+tran 2n 3.5u 1.5u 2n uic
 linearize v(vb2) i(vic2)
 let drive = v(vb2)
 let ic2 = i(vic2)

@@ -13,10 +13,10 @@ VDDD vddd 0 pwl(0 0 1u {vrx})
 VRX vrx 0 pwl(0 0 1u {vrx})
 
 * CONTROL
-* PD falls at 2 us and rises again at 22 us.
-VPD pds 0 pwl(0 0 1u {vrx} 2u {vrx} 2.002u 0 22u 0 22.002u {vrx})
+* PD falls at 2 us and rises again at 12 us.
+VPD pds 0 pwl(0 0 1u {vrx} 2u {vrx} 2.002u 0 12u 0 12.002u {vrx})
 RPD pds pd 1k
-VPDH pdh 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u 0 22u 0 22.002u {vdd})
+VPDH pdh 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u 0 12u 0 12.002u {vdd})
 VTM tms 0 0
 RTM tms tm 1k
 XIREF iref pdh vdd vsrc iref_source
@@ -38,18 +38,18 @@ XSEG rseg 0 0 rsil w=2e-6 l=9.05e-6 m=1 b=0
 .control
 set num_threads=1
 save i(vidd) i(visrc) i(vddd) i(vrx) i(vic) v(rseg) v(xdut.a_r) v(xdut.xl.xcore.a2) v(xdut.xl.xcore.er) v(xdut.xl.b_rb) v(xdut.xl.ibias) v(xdut.xl.mi) v(xdut.xl.xmul.v0)
-tran 10n 40u 0 1n uic
+tran 10n 28u 0 2n uic
 
-* RUNNING, AT 20 US
-meas tran idd_vdd find i(vidd) at=20u
-meas tran idd_vddd find i(vddd) at=20u
-meas tran ic find i(vic) at=20u
-meas tran rseg find v(rseg) at=20u
-meas tran va_r find v(xdut.a_r) at=20u
-meas tran va2 find v(xdut.xl.xcore.a2) at=20u
-meas tran ver find v(xdut.xl.xcore.er) at=20u
-meas tran vrb find v(xdut.xl.b_rb) at=20u
-meas tran vibias find v(xdut.xl.ibias) at=20u
+* RUNNING, JUST BEFORE PD RISES
+meas tran idd_vdd find i(vidd) at=11.9u
+meas tran idd_vddd find i(vddd) at=11.9u
+meas tran ic find i(vic) at=11.9u
+meas tran rseg find v(rseg) at=11.9u
+meas tran va_r find v(xdut.a_r) at=11.9u
+meas tran va2 find v(xdut.xl.xcore.a2) at=11.9u
+meas tran ver find v(xdut.xl.xcore.er) at=11.9u
+meas tran vrb find v(xdut.xl.b_rb) at=11.9u
+meas tran vibias find v(xdut.xl.ibias) at=11.9u
 let rs = rseg / 100u
 let idd_ma = (idd_vdd - idd_vddd) * 1e3
 let i1_ua = (va_r - va2) / (46 * rs) * 1e6
@@ -66,11 +66,11 @@ echo "ib_ua = $&ib_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "ic_ma = $&ic_ma"
 
-* POWER-DOWN, AT 40 US
-meas tran pd_vdd find i(vidd) at=40u
-meas tran pd_src find i(visrc) at=40u
-meas tran pd_vddd find i(vddd) at=40u
-meas tran pd_vrx find i(vrx) at=40u
+* POWER-DOWN, 16 US AFTER PD RISES
+meas tran pd_vdd find i(vidd) at=28u
+meas tran pd_src find i(visrc) at=28u
+meas tran pd_vddd find i(vddd) at=28u
+meas tran pd_vrx find i(vrx) at=28u
 let ipd_ua = (pd_vdd + pd_src - pd_vddd - pd_vrx) * 1e6
 let ipd_vdd_ua = pd_vdd * 1e6
 let ipd_src_ua = pd_src * 1e6
