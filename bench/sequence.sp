@@ -49,7 +49,7 @@ alterparam t_vdd = 1u
 alterparam t_vddd = 52u
 alterparam t_pd = 55u
 reset
-tran 20n 65u 0 5n uic
+tran 20n 65u 0 20n uic
 let window = (time ge 12u) * (time le 52u)
 let vdd_na = abs(i(vidd) + i(visrc)) * 1e9 * window
 let vddd_na = abs(i(vddd)) * 1e9 * window
@@ -67,7 +67,7 @@ alterparam t_vdd = 52u
 alterparam t_vddd = 1u
 alterparam t_pd = 55u
 reset
-tran 20n 65u 0 5n uic
+tran 20n 65u 0 20n uic
 let window = (time ge 12u) * (time le 52u)
 let vdd_na = abs(i(vidd) + i(visrc)) * 1e9 * window
 let vddd_na = abs(i(vddd)) * 1e9 * window

@@ -69,16 +69,16 @@ echo "ic_started_ma = $&ic_op_ma"
 alter @vddb[dc]=0
 alter @vddd[dc]=0
 alter @vrx[dc]=0
-tran 10n 20u 0 2n
+tran 10n 12u 0 2n
 meas tran vdd_0 find v(vdd) at=0
 meas tran vddd_0 find v(vddd) at=0
 meas tran vrx_0 find v(vrx) at=0
 meas tran ic_0 find i(vic) at=0
-meas tran rseg_a find v(rseg) at=20u
-meas tran ar_a find v(xdut.a_r) at=20u
-meas tran a2_a find v(xdut.xl.xcore.a2) at=20u
-meas tran rb_a find v(xdut.xl.b_rb) at=20u
-meas tran ic_a find i(vic) at=20u
+meas tran rseg_a find v(rseg) at=12u
+meas tran ar_a find v(xdut.a_r) at=12u
+meas tran a2_a find v(xdut.xl.xcore.a2) at=12u
+meas tran rb_a find v(xdut.xl.b_rb) at=12u
+meas tran ic_a find i(vic) at=12u
 let rs_a = rseg_a / 100u
 let ra_1 = (ar_a - a2_a) / (46 * rs_a) / op1.i1_op
 let rb_1 = rb_a / (46 * rs_a) / op1.ib_op
@@ -91,16 +91,16 @@ reset
 alter @vddb[dc]=0
 alter @vddd[dc]=0
 alter @vrx[dc]=0
-tran 10n 20u 0 2n
+tran 10n 12u 0 2n
 meas tran vdd_0 find v(vdd) at=0
 meas tran vddd_0 find v(vddd) at=0
 meas tran vrx_0 find v(vrx) at=0
 meas tran ic_0 find i(vic) at=0
-meas tran rseg_b find v(rseg) at=20u
-meas tran ar_b find v(xdut.a_r) at=20u
-meas tran a2_b find v(xdut.xl.xcore.a2) at=20u
-meas tran rb_b find v(xdut.xl.b_rb) at=20u
-meas tran ic_b find i(vic) at=20u
+meas tran rseg_b find v(rseg) at=12u
+meas tran ar_b find v(xdut.a_r) at=12u
+meas tran a2_b find v(xdut.xl.xcore.a2) at=12u
+meas tran rb_b find v(xdut.xl.b_rb) at=12u
+meas tran ic_b find i(vic) at=12u
 let rs_b = rseg_b / 100u
 let ra_2 = (ar_b - a2_b) / (46 * rs_b) / op1.i1_op
 let rb_2 = rb_b / (46 * rs_b) / op1.ib_op
