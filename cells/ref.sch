@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {REGULATED INPUT} 0 -460 0 0 0.3 0.3 {}
-T {A flipped voltage follower holds IREF at gc - VGS(MF), that is vref. MSX takes back the bias of MF, so MIN carries IREF alone.} 0 -560 0 0 0.2 0.2 {}
+T {A flipped voltage follower holds IREF at gc - VGS(MF), that is vref. MSX takes back the bias of MF, so MIN carries IREF alone. MSDC copies MF, so MSD sees the pin as its drain voltage and MSX matches it.} 0 -560 0 0 0.2 0.2 {}
 T {CASCODE GATE BIAS} 600 -460 0 0 0.3 0.3 {}
 T {COPIES} 1400 -460 0 0 0.3 0.3 {}
+T {MN1 sits under a replica of the input: MNC, MIB3 and MSX2 copy MF, MIB and MSX, so dn1 is held at the pin and MP1 carries exactly MIN's current. MP1's gate is set by that loop, not by a diode.} 1400 -560 0 0 0.2 0.2 {}
 T {BIAS PULLS OF 10 UA} 2400 -460 0 0 0.3 0.3 {}
 T {Small devices: they only bias amplifiers, and they keep the load on G low for wake-up.} 2400 -420 0 0 0.2 0.2 {}
 T {POWER-DOWN} 3200 -460 0 0 0.3 0.3 {}
@@ -29,8 +30,8 @@ C {devices/iopin.sym} -300 -40 0 0 {name=p13 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MIN l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {mirror input, 160 um2} -40 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=IREF}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {8 uA: its source pole sits well above the loop's crossover, and G charges faster at wake-up} -40 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MF l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8 uA: its source pole sits well above the loop's crossover, and G charges faster at wake-up. 2 um long, so its copies MSDC and MNC, with drains at nsd and pd, sit within a few mV of it.} -40 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l111 lab=G}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l112 lab=gc}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l113 lab=VSS}
@@ -52,10 +53,16 @@ C {devices/lab_pin.sym} 420 -300 0 0 {name=l120 lab=VDD}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l121 lab=pb}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l122 lab=nsd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MSD l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l123 lab=nsd}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l123 lab=sd}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l124 lab=nsd}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l125 lab=VSS}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l126 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MSDC l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MF's size at MF's current} 160 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l160 lab=nsd}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l161 lab=gc}
+C {devices/lab_pin.sym} 220 100 0 0 {name=l162 lab=VSS}
+C {devices/lab_pin.sym} 220 130 0 0 {name=l163 lab=sd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MSX l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {Vov 0.1 V: saturated at 0.2 V} 360 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l127 lab=IREF}
@@ -101,16 +108,29 @@ C {devices/lab_pin.sym} 1420 -130 0 0 {name=l45 lab=dn1}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l46 lab=G}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1420 -70 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -250 0 0 {name=MNC l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -250 0 0 {name=MNC l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -280 0 0 {name=l49 lab=pd}
 C {devices/lab_pin.sym} 1380 -250 0 0 {name=l50 lab=gc}
 C {devices/lab_pin.sym} 1420 -250 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1420 -220 0 0 {name=l52 lab=dn1}
+T {MF's size at MF's current} 1360 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=MP1 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -330 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1620 -300 0 0 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l55 lab=pd}
-C {devices/lab_pin.sym} 1620 -270 0 0 {name=l56 lab=pd}
+C {devices/lab_pin.sym} 1620 -270 0 0 {name=l56 lab=dn1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=MSX2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MSX's size: takes MF's current back out of dn1} 1360 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 70 0 0 {name=l164 lab=dn1}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=l165 lab=nsd}
+C {devices/lab_pin.sym} 1420 100 0 0 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 1420 130 0 0 {name=l167 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=MIB3 l=2u w=6.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MIB's size: MNC runs at MF's current} 1760 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 -330 0 0 {name=l168 lab=VDD}
+C {devices/lab_pin.sym} 1820 -300 0 0 {name=l169 lab=VDD}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l170 lab=pb}
+C {devices/lab_pin.sym} 1820 -270 0 0 {name=l171 lab=pd}
 C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=RR w=0.5e-6 l=128e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {67 k carries MG's 3 uA: vref = 0.2 V without the mirror, so the loop has one state} 1820 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 -130 0 0 {name=l61 lab=vref}

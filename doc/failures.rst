@@ -387,3 +387,39 @@ Model bench: no parameters at 27 C off typ
 The first model bench runs at slow and fast stopped with "parameter file holds no 27 C". The unit
 deck swept -40 to 85 C in steps of 12.5 C and added only the corner's own temperature, so 27 C,
 the reference of iip3_dev_db, existed at typ alone. The deck now always adds 27 C.
+
+ATEST reading: the I2 copy away from the pin's voltage
+------------------------------------------------------
+
+With MNC back at 20 um, atest_r1 read +5.5 to +5.7 % at the locked corners and +12.5 % at fast_low.
+Device currents at the end of the atest transient showed two errors of one sign between the pin
+and MP1. MSX took back about 6 % less than MF's bias, because its drain sat at the pin (0.15 to
+0.22 V) while MSD, its diode, sat at its own VGS (0.63 to 0.81 V), so MIN carried 2.3 to 3.9 % more
+than the pin's current. MN1 then copied MIN 1.1 to 8.9 % high, because dn1 sat 40 to 104 mV above
+the pin, where MIN is at the edge of saturation. MI2 against ten times MP1 read only +0.13 to
++0.29 %, the same as MR1 against MP1, so the cancellation in stack B was never off.
+
+Both NMOS copies now see the pin's voltage by construction. MSDC, a copy of MF at MF's current,
+takes MSD's drain down to gc - VGS(MF), which is the pin. The copy side repeats the input: MNC, MIB3
+and MSX2 copy MF, MIB and MSX, and MP1's gate is driven by that follower instead of being a diode,
+so dn1 sits at the pin and MP1 carries what MIN carries. MF, MSDC and MNC are 2 um long, because at
+1 um MNC's drain at pd against MF's at G left dn1 5 to 14 mV above the pin (MN1 1.7 % high at
+fast_low). At 2 um the gap is 3 to 7 mV. The copy loop crosses over near 4 MHz with 86 to 87
+degrees of margin at typ, slow, fast, fast_low and slow_bcs (AC runs of the ref cell alone with
+MP1's gate opened, schematic).
+
+atest_r1 now reads -0.31, -0.35 and -0.20 % at typ, slow and fast, and +0.26, -0.61, -0.16 and
+-0.44 % at fast_low, slow_high, slow_bcs and fast_wcs. The largest part of what remains is the bench
+source's 1 Mohm: iref_ua reads 19.82 to 19.88 uA while the reading divides by 20 uA.
+
+Low-voltage cascode under the IREF pin
+--------------------------------------
+
+The first mend put a cascode MINC between the pin and MIN and gave MINC and MNC one size and one
+gate, gc, so that MIN and MN1 would share a drain voltage. In DC runs of the ref cell alone (outputs
+held at their operating voltages, schematic, seven corners) dn1 still sat 12 to 26 mV above MIN's
+drain with cascodes 2, 4 and 8 um long, and MN1 copied 0.4 to 2.6 % high. MINC was not saturated.
+With the pin and MINC's source both hanging from gc, the pin sits only VGS(MINC) - VGS(MF) above
+MINC's source (0.12 to 0.14 V with MF at 40 um), which is under MINC's saturation voltage. Raising
+the pin would cost the reading instead, because the bench source's 1 Mohm takes about 1 % of IREF
+for every 0.2 V at the pin. The replica of the input follower above replaced the cascode.
