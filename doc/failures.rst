@@ -392,7 +392,7 @@ ATEST reading: the I2 copy away from the pin's voltage
 ------------------------------------------------------
 
 With MNC back at 20 um, atest_r1 read +5.5 to +5.7 % at the locked corners and +12.5 % at fast_low.
-Device currents at the end of the atest transient showed two errors of one sign between the pin
+Device currents saved at the end of a shortened atest transient showed two errors of one sign between the pin
 and MP1. MSX took back about 6 % less than MF's bias, because its drain sat at the pin (0.15 to
 0.22 V) while MSD, its diode, sat at its own VGS (0.63 to 0.81 V), so MIN carried 2.3 to 3.9 % more
 than the pin's current. MN1 then copied MIN 1.1 to 8.9 % high, because dn1 sat 40 to 104 mV above
@@ -406,11 +406,18 @@ so dn1 sits at the pin and MP1 carries what MIN carries. MF, MSDC and MNC are 2 
 1 um MNC's drain at pd against MF's at G left dn1 5 to 14 mV above the pin (MN1 1.7 % high at
 fast_low). At 2 um the gap is 3 to 7 mV. The copy loop crosses over near 4 MHz with 86 to 87
 degrees of margin at typ, slow, fast, fast_low and slow_bcs (AC runs of the ref cell alone with
-MP1's gate opened, schematic).
+MP1's gate opened, schematic). pm_ref fell from 59.6 to 53.8 degrees at typ with MF 2 um long.
 
 atest_r1 now reads -0.31, -0.35 and -0.20 % at typ, slow and fast, and +0.26, -0.61, -0.16 and
 -0.44 % at fast_low, slow_high, slow_bcs and fast_wcs. The largest part of what remains is the bench
 source's 1 Mohm: iref_ua reads 19.82 to 19.88 uA while the reading divides by 20 uA.
+
+The other copies did not need the change. MR1, MR2, MR4 and MRG share pd and drain voltages near
+I2's, so they follow I2 down by 5.5 %: at typ IR1, IR2 and IR046 sit 0.00, -0.07 and +1.06 % from
+their ratios to I2 before and 0.00, -0.06 and +1.06 % after. The 10 uA pulls from G fell with MIN's
+current, from 9.73 to 9.34 uA at typ, and only bias the amplifiers. bias_error_pct reads +1.20,
++1.25 and +0.95 % at typ, slow and fast (+1.30, +1.30 and +1.08 % before), idd_ma 0.805 mA at typ
+(0.821 mA) and wake 0.826 us at slow (0.815 us).
 
 Low-voltage cascode under the IREF pin
 --------------------------------------
