@@ -16,17 +16,20 @@ VDDD vddd 0 pwl(0 0 1u {vrx})
 VRX vrx 0 pwl(0 0 1u {vrx})
 
 * CONTROL
-* PD falls at 2 us, after both supplies are up. pd_hold = 1 keeps the IP in power-down for the swept
-* stage's run, which does not need it.
-.param pd_hold=0
-VPD pds 0 pwl(0 0 1u {vrx} 2u {vrx} 2.002u {vrx*pd_hold})
+* PD falls at 2 us, after both supplies are up.
+VPD pds 0 pwl(0 0 1u {vrx} 2u {vrx} 2.002u 0)
 RPD pds pd 1k
-VPDH pdh 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u {vdd*pd_hold})
+VPDH pdh 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u 0)
 VTM tms 0 0
 RTM tms tm 1k
-XIREF iref pdh vdd vdd iref_source
+
+* The bias point runs with the IP alone and the swept stage's transfer with that stage alone, so
+* neither run carries the other's devices.
+.param sweep=0
+.if (sweep == 0)
 
 * IP
+XIREF iref pdh vdd vdd iref_source
 XDUT vddip vddd 0 iref pd tm rfin rfout vrx atest amebias
 VRF rfs 0 0
 RRF rfs rfin 50
@@ -35,11 +38,12 @@ XL vrxc rfout coil
 RAT atest 0 10Meg
 CAT atest 0 10p
 
+.else
+
 * SWEPT STAGE
 * A second stage, base network driven from a source, collector at VRX. The ramp spans 150 mV
-* around the follower's output at the bias point in its own run, with the IP held in power-down, and
-* is slow enough to be a DC transfer (0.15 mV per 2 ns step, against the stage's nanosecond time
-* constants).
+* around the follower's output at the bias point, and is slow enough to be a DC transfer (0.15 mV
+* per 2 ns step, against the stage's nanosecond time constants).
 * XST2 draws its own mismatch, apart from the stage in XDUT, so in a mismatch run the null is that
 * of the copy. make mc prints how far it moves over the seeds.
 .param vb_low=0.70
@@ -48,11 +52,13 @@ RRF2 rfin2 0 50
 VIC2 vrx c2 0
 VB2 vb2 0 pwl(0 {vb_low} 1.5u {vb_low} 3.5u {vb_low+0.15})
 
+.endif
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vic) i(vic2) v(vb2) v(rfout) v(xdut.ve) v(xdut.xl.a_l) v(xdut.xl.xcore.a2) v(xdut.xl.b_l) v(xdut.xl.b_c) v(xdut.xl.xcore.er) v(xdut.b_r0) v(xdut.xl.xcore.eb) v(xdut.xl.md) v(xdut.xl.mi) v(xdut.xl.xmul.v0) v(xdut.xl.xmul.ca) v(xdut.xl.xmul.cc) v(xdut.xl.xmul.t) v(xdut.xl.xservo.vc) v(xdut.xl.xservo.e2) v(xdut.xl.vb) v(xdut.xl.ibias)
+save i(vic) v(rfout) v(xdut.ve) v(xdut.xl.a_l) v(xdut.xl.xcore.a2) v(xdut.xl.b_l) v(xdut.xl.b_c) v(xdut.xl.xcore.er) v(xdut.b_r0) v(xdut.xl.xcore.eb) v(xdut.xl.md) v(xdut.xl.mi) v(xdut.xl.xmul.v0) v(xdut.xl.xmul.ca) v(xdut.xl.xmul.cc) v(xdut.xl.xmul.t) v(xdut.xl.xservo.vc) v(xdut.xl.xservo.e2) v(xdut.xl.vb) v(xdut.xl.ibias)
 
 * BIAS POINT
 tran 10n 12u 0 2n uic
@@ -94,8 +100,9 @@ wrdata ic.txt icw
 alterparam stage_selft = 0
 alterparam stage_dtemp = $&dtemp
 alterparam vb_low = $&vb_low
-alterparam pd_hold = 1
+alterparam sweep = 1
 reset
+save i(vic2) v(vb2)
 tran 2n 3.5u 1.5u 2n uic
 linearize v(vb2) i(vic2)
 let drive = v(vb2)
