@@ -61,7 +61,7 @@ set wr_vecnames
 save i(vic) v(rfout) v(xdut.ve) v(xdut.xl.a_l) v(xdut.xl.xcore.a2) v(xdut.xl.b_l) v(xdut.xl.b_c) v(xdut.xl.xcore.er) v(xdut.b_r0) v(xdut.xl.xcore.eb) v(xdut.xl.md) v(xdut.xl.mi) v(xdut.xl.xmul.v0) v(xdut.xl.xmul.ca) v(xdut.xl.xmul.cc) v(xdut.xl.xmul.t) v(xdut.xl.xservo.vc) v(xdut.xl.xservo.e2) v(xdut.xl.vb) v(xdut.xl.ibias)
 
 * BIAS POINT
-tran 10n 12u 0 2n uic
+tran 10n 12u 0 5n uic
 let n = length(time) - 1
 let ic = i(vic)[n]
 let vce_stage = v(rfout)[n] - v(xdut.ve)[n]
