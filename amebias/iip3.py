@@ -19,14 +19,25 @@ TONE_NAMES = ("f1_hz", "f2_hz")
 
 
 # INPUTS
-def waveforms(path):
-    """Time, out, base and, when present, ic columns of the two-tone transient."""
-    _, data = read_wrdata(path, widths=(3, 4))
+def increasing_time(path, data):
     time = data[:, 0]
     backwards = np.flatnonzero(np.diff(time) <= 0)
     if len(backwards):
         raise MeasurementError(f"{path}, line {backwards[0] + 3}: time does not increase")
+    return time
+
+
+def waveforms(path):
+    """Time, out, base and, when present, ic columns of the two-tone transient."""
+    _, data = read_wrdata(path, widths=(3, 4))
+    time = increasing_time(path, data)
     return time, data[:, 1], data[:, 2], (data[:, 3] if data.shape[1] == 4 else None)
+
+
+def alone_waveform(path):
+    """Time and out of the stage alone."""
+    _, data = read_wrdata(path, widths=(2,))
+    return increasing_time(path, data), data[:, 1]
 
 
 def read_tones(path):
@@ -93,16 +104,16 @@ def drift_fraction(current):
 
 
 # FIGURES
-def measure(folder, arguments):
-    path = folder / "iip3_tran.txt"
-    time, out, base, current = waveforms(path)
-    lower, upper = read_tones(folder / arguments.tones) if arguments.tones else (arguments.f1, arguments.f2)
-    period = 1 / (upper - lower)
-    start = arguments.t0
+def window(path, time, start, period):
     if time[0] > start or time[-1] < start + period * (1 - 1e-9):
         raise MeasurementError(f"{path}: data span {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, "
                                f"the window {start * 1e9:g} to {(start + period) * 1e9:g} ns")
 
+
+def two_tone(path, time, out, start, lower, upper):
+    """Mean tone, worse IM3 and largest other bin of out between 2.0 and 2.8 GHz, in dB."""
+    period = 1 / (upper - lower)
+    window(path, time, start, period)
     tone1, tone2 = bin_of(lower, period), bin_of(upper, period)
     tones = [tone1, tone2]
     im3 = [2 * tone1 - tone2, 2 * tone2 - tone1]
@@ -115,11 +126,22 @@ def measure(folder, arguments):
     im3_db = db(spectrum[im3]).max()
     floor_db = db(spectrum[others]).max()
     if fundamental_db - floor_db < 20:
-        raise MeasurementError(f"the tones stand only {fundamental_db - floor_db:.1f} dB above the "
+        raise MeasurementError(f"{path}: the tones stand only {fundamental_db - floor_db:.1f} dB above the "
                                "largest other bin of out; no two-tone response to measure")
     if im3_db - floor_db < 6:
-        note(PROGRAM, "IM3 is within 6 dB of the numerical floor, so the IIP3 is a lower bound")
+        note(PROGRAM, f"{path}: IM3 is within 6 dB of the numerical floor, so the IIP3 is a lower bound")
+    return fundamental_db, im3_db, floor_db
 
+
+def measure(folder, arguments):
+    path = folder / "iip3_tran.txt"
+    time, out, base, current = waveforms(path)
+    lower, upper = read_tones(folder / arguments.tones) if arguments.tones else (arguments.f1, arguments.f2)
+    period = 1 / (upper - lower)
+    start = arguments.t0
+    fundamental_db, im3_db, floor_db = two_tone(path, time, out, start, lower, upper)
+
+    tones = [bin_of(lower, period), bin_of(upper, period)]
     base_tone = amplitudes(resample(time, base, start, period))[tones].mean()
     figures = {
         "iip3_dbm": arguments.pin + (fundamental_db - im3_db) / 2,
@@ -131,6 +153,14 @@ def measure(folder, arguments):
         drift = drift_fraction(resample(time, current, start, period))
         figures["ic_drift_pct"] = 100 * drift
         figures["drift_sideband_dbc"] = db(abs(drift) / (2 * np.pi))
+    if arguments.alone:
+        alone_path = folder / arguments.alone
+        alone_fundamental, alone_im3, alone_floor = two_tone(alone_path, *alone_waveform(alone_path),
+                                                             start, lower, upper)
+        figures["iip3_alone_dbm"] = arguments.pin + (alone_fundamental - alone_im3) / 2
+        figures["im3_alone_dbc"] = alone_im3 - alone_fundamental
+        figures["floor_alone_dbc"] = alone_floor - alone_fundamental
+        figures["iip3_loss_db"] = figures["iip3_alone_dbm"] - figures["iip3_dbm"]
     return figures
 
 
@@ -143,6 +173,8 @@ def main(argv=None):
     options.add_argument("--pin", type=float, default=PIN_DBM,
                          help="available power of each tone from 50 ohm in dBm (default -30)")
     options.add_argument("--t0", type=float, default=T0_S, help="window start in s (default 30e-9)")
+    options.add_argument("--alone", help="file in the run folder with time and out of the stage alone, "
+                         "whose IIP3 and the loss against it are printed too")
     arguments = options.parse_args(argv)
     if arguments.tones and (arguments.f1 is not None or arguments.f2 is not None):
         options.error("give the tones either by --tones or by --f1 and --f2")

@@ -10,7 +10,8 @@ PROGRAM = "amebias.spacing"
 
 # signoff sim --at spacing=... names each run folder CORNER_spacing_VALUE.
 RUN_FOLDER = re.compile(r"(?P<corner>\w+?)_spacing_(?P<spacing>\d+\.?\d*(?:[eE][+-]?\d+)?)")
-FIGURES = ("iip3_dbm", "im3_dbc", "vbase_tone_mv", "ic_drift_pct", "drift_sideband_dbc")
+FIGURES = ("iip3_dbm", "iip3_alone_dbm", "iip3_loss_db", "im3_dbc", "floor_dbc", "vbase_tone_mv",
+           "ic_drift_pct", "drift_sideband_dbc")
 
 
 # INPUTS
@@ -36,13 +37,14 @@ def runs(bench_folder):
 
 # TABLE
 def table(found):
-    lines = [f"{'corner':<8} {'spacing_mhz':>11}" + "".join(f" {name:>18}" for name in FIGURES)]
+    width = max(len(name) for name in FIGURES)
+    lines = [f"{'corner':<8} {'spacing_mhz':>11}" + "".join(f" {name:>{width}}" for name in FIGURES)]
     for corner, spacing, figures in found:
         start = f"{corner:<8} {spacing / 1e6:>11g}"
         if figures is None:
             lines.append(start + "  no figures, see the run's log")
         else:
-            lines.append(start + "".join(f" {figures[name]:>18.4g}" for name in FIGURES))
+            lines.append(start + "".join(f" {figures[name]:>{width}.4g}" for name in FIGURES))
     return "\n".join(lines)
 
 

@@ -33,11 +33,11 @@ def failure(case, *options):
     return run.stderr
 
 
-def expected_im3_dbc(tone1, tone2):
+def expected_im3_dbc(tone1, tone2, cube=CUBE):
     """Worse IM3 against the mean fundamental, from the cubic term, in dB."""
-    fundamental1 = LINEAR * tone1 + CUBE * (0.75 * tone1**3 + 1.5 * tone1 * tone2**2)
-    fundamental2 = LINEAR * tone2 + CUBE * (0.75 * tone2**3 + 1.5 * tone2 * tone1**2)
-    im3 = 0.75 * abs(CUBE) * max(tone1**2 * tone2, tone1 * tone2**2)
+    fundamental1 = LINEAR * tone1 + cube * (0.75 * tone1**3 + 1.5 * tone1 * tone2**2)
+    fundamental2 = LINEAR * tone2 + cube * (0.75 * tone2**3 + 1.5 * tone2 * tone1**2)
+    im3 = 0.75 * abs(cube) * max(tone1**2 * tone2, tone1 * tone2**2)
     return 20 * np.log10(im3) - 10 * np.log10(abs(fundamental1 * fundamental2))
 
 
@@ -120,6 +120,55 @@ def test_linear_ramp_drift():
     assert result["ic_drift_pct"] == pytest.approx(0.4, abs=0.005)
     assert result["drift_sideband_dbc"] == pytest.approx(20 * np.log10(0.004 / (2 * np.pi)), abs=0.05)
     assert result["iip3_dbm"] == pytest.approx(measure(CASES / "iip3_cubic")["iip3_dbm"], abs=1e-6)
+
+
+# STAGE ALONE
+def test_stage_alone_and_loss():
+    result = measure(CASES / "iip3_alone", "--alone", "iip3_alone.txt")
+    ip, alone = (-30 - expected_im3_dbc(0.01, 0.01, cube) / 2 for cube in (CUBE, CUBE / 2))
+    assert alone - ip == pytest.approx(3.0, abs=0.05)
+    assert result["iip3_dbm"] == pytest.approx(ip, abs=0.05)
+    assert result["iip3_alone_dbm"] == pytest.approx(alone, abs=0.05)
+    assert result["im3_alone_dbc"] == pytest.approx(expected_im3_dbc(0.01, 0.01, CUBE / 2), abs=0.05)
+    assert result["iip3_loss_db"] == pytest.approx(alone - ip, abs=0.01)
+    assert result["floor_alone_dbc"] < -100
+
+
+def test_loss_sign_follows_the_files(tmp_path):
+    # The IP's file given as the stage alone's and the other way round: the loss changes sign.
+    alone = (CASES / "iip3_alone" / "iip3_alone.txt").read_text().splitlines()
+    ip = (CASES / "iip3_alone" / "iip3_tran.txt").read_text().splitlines()
+    (tmp_path / "iip3_tran.txt").write_text("\n".join(f"{line} {line.split()[1]}" for line in alone) + "\n")
+    (tmp_path / "iip3_alone.txt").write_text("\n".join(" ".join(line.split()[:2]) for line in ip) + "\n")
+    swapped = measure(tmp_path, "--alone", "iip3_alone.txt")
+    assert swapped["iip3_loss_db"] == pytest.approx(-measure(CASES / "iip3_alone", "--alone", "iip3_alone.txt")
+                                                    ["iip3_loss_db"], abs=0.01)
+    assert swapped["iip3_loss_db"] < -2.9
+
+
+def test_no_alone_figures_without_the_option():
+    assert "iip3_loss_db" not in measure(CASES / "iip3_alone")
+
+
+def test_missing_alone_file():
+    assert "absent.txt: file is missing" in failure(CASES / "iip3_alone", "--alone", "absent.txt")
+
+
+def test_garbled_alone_file():
+    message = failure(CASES / "iip3_alone", "--alone", "alone_garbled.txt")
+    assert "alone_garbled.txt, line 31: '1.02780125e-O3' is not a number" in message
+
+
+def test_alone_file_of_the_wrong_width():
+    message = failure(CASES / "iip3_alone", "--alone", "iip3_tran.txt")
+    assert "iip3_tran.txt, line 1: 3 columns" in message
+
+
+def test_alone_window_outside_its_data(tmp_path):
+    lines = (CASES / "iip3_alone" / "iip3_alone.txt").read_text().splitlines()
+    (tmp_path / "iip3_tran.txt").write_text((CASES / "iip3_alone" / "iip3_tran.txt").read_text())
+    (tmp_path / "iip3_alone.txt").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    assert "iip3_alone.txt: data span" in failure(tmp_path, "--alone", "iip3_alone.txt")
 
 
 # BAD INPUTS

@@ -11,9 +11,11 @@ from amebias.io import MeasurementError
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def output(iip3):
+def output(iip3, alone=8.9):
     return (f"ic_ma = 0.98\niip3_dbm = {iip3}\nfloor_dbc = -115\nim3_dbc = -68.2\nvbase_tone_mv = 9.6\n"
-            "ic_drift_pct = -0.004\ndrift_sideband_dbc = -104\n")
+            "ic_drift_pct = -0.004\ndrift_sideband_dbc = -104\n"
+            f"iip3_alone_dbm = {alone}\nim3_alone_dbc = -77.8\nfloor_alone_dbc = -120\n"
+            f"iip3_loss_db = {alone - iip3:.4g}\n")
 
 
 def runs(folder, outputs):
@@ -45,8 +47,8 @@ def test_printed_table(tmp_path):
     run = cli(str(runs(tmp_path, {"typ_spacing_5000000.0": output(0.1)})))
     assert run.returncode == 0, run.stderr
     header, row = run.stdout.splitlines()
-    assert header.split()[:3] == ["corner", "spacing_mhz", "iip3_dbm"]
-    assert row.split()[:3] == ["typ", "5", "0.1"]
+    assert header.split()[:5] == ["corner", "spacing_mhz", "iip3_dbm", "iip3_alone_dbm", "iip3_loss_db"]
+    assert row.split()[:5] == ["typ", "5", "0.1", "8.9", "8.8"]
 
 
 # FAILED RUNS
@@ -54,6 +56,16 @@ def test_failed_run_is_listed(tmp_path):
     run = cli(str(runs(tmp_path, {"typ_spacing_5000000.0": output(0.1), "slow_spacing_2000000.0": None})))
     assert run.returncode == 1
     assert run.stdout.splitlines()[2].split()[:4] == ["slow", "2", "no", "figures,"]
+
+
+def test_run_without_the_stage_alone_is_listed(tmp_path):
+    # A post script from before the stage alone was added prints no iip3_alone_dbm.
+    partial = "".join(line + "\n" for line in output(0.1).splitlines() if "alone" not in line and "loss" not in line)
+    run = cli(str(runs(tmp_path, {"typ_spacing_1000000.0": partial, "typ_spacing_2000000.0": output(-7.6)})))
+    assert run.returncode == 1
+    rows = run.stdout.splitlines()[1:]
+    assert rows[0].split()[:4] == ["typ", "1", "no", "figures,"]
+    assert rows[1].split()[:5] == ["typ", "2", "-7.6", "8.9", "16.5"]
 
 
 def test_no_run_folders(tmp_path):

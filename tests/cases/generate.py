@@ -92,6 +92,15 @@ def iip3_cases():
     (HERE / "iip3_garbled").mkdir(exist_ok=True)
     (HERE / "iip3_garbled" / "iip3_tran.txt").write_text("\n".join(garbled) + "\n")
 
+    # The stage alone with half the cubic term: 6 dB less IM3, so about 3 dB more IIP3 than the IP.
+    base, out = two_tone(time, 0.01, 0.01)
+    write(HERE / "iip3_alone" / "iip3_tran.txt", names, [time, out, base], digits=8)
+    _, alone = two_tone(time, 0.01, 0.01, cube=-0.055)
+    write(HERE / "iip3_alone" / "iip3_alone.txt", ["time", "out"], [time, alone], digits=8)
+    garbled = (HERE / "iip3_alone" / "iip3_alone.txt").read_text().splitlines()
+    garbled[30] = garbled[30].replace("e-03", "e-O3", 1)
+    (HERE / "iip3_alone" / "alone_garbled.txt").write_text("\n".join(garbled) + "\n")
+
     # 10 MHz spacing, so a 100 ns window, with the tone file as the bench prints it.
     time = uneven_time(stop=135e-9)
     base, out = two_tone(time, 0.01, 0.01, upper=2.41e9)
