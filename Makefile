@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEED ?= 7
 JOBS ?= 8
 
-.PHONY: all netlist logic logic-bench flow typ corners mc crossings temps wake testmode heat iip3-sweep iip3-spacing mc-split inject model-params model plots core test pytest signoff clean
+.PHONY: all netlist logic logic-bench flow typ corners mc crossings temps wake testmode heat iip3-sweep iip3-spacing mc-split inject model-params model-params-committed model plots core test pytest signoff clean
 
 all: netlist logic build/core/core_pex.spice
 
@@ -64,9 +64,9 @@ iip3-sweep: all
 	signoff sim -j $(JOBS) --out build/sweep_null $(CONFIG) null --corner typ,slow --samples 0 | tee build/iip3_sweep.log
 	signoff sim -j $(JOBS) --out build/sweep_iip3 $(CONFIG) iip3_sweep --corner typ,slow --samples 0 --at voff=$(OFFSETS) | tee -a build/iip3_sweep.log
 
-# IIP3 at typ and slow against tone spacing, since the servo's bandwidth decides the closer tones.
-# The table is printed even when a run fails, so that the failed runs are listed in it.
-SPACINGS := 2e6,5e6,20e6
+# IIP3 at typ and slow against tone spacing, with the stage alone beside each run. The table is
+# printed even when a run fails, so that the failed runs are listed in it.
+SPACINGS := 1e6,2e6,5e6,20e6
 iip3-spacing: all
 	bash -o pipefail -c 'signoff sim -j $(JOBS) --out build/iip3_spacing $(CONFIG) iip3 --corner typ,slow --samples 0 --at spacing=$(SPACINGS) | tee build/iip3_spacing.log'; \
 	sim=$$?; $(PYTHON) -m amebias.spacing build/iip3_spacing/spec/iip3 >build/iip3_spacing.txt; table=$$?; \
@@ -110,8 +110,17 @@ model-params: all
 	$(PYTHON) -m amebias.model_params build/model/spec/model/typ/model_params.json build/inject \
 		--targets $$(cat build/inject_targets.txt) >build/model_params.json
 
+# The committed parameter file, read by the model when build/model_params.json is absent: the model
+# bench at typ with the injection coefficients recorded in amebias/inject_recorded.json.
+model-params-committed: all
+	bash -o pipefail -c 'signoff sim --out build/model $(CONFIG) model --corner typ --samples 0 | tee build/model_bench.log'
+	$(PYTHON) -m amebias.model_params build/model/spec/model/typ/model_params.json \
+		--recorded amebias/inject_recorded.json >build/model_params_committed.json
+	mv build/model_params_committed.json amebias/model_params.json
+
 model:
-	bash -o pipefail -c '$(PYTHON) -m amebias.model --params build/model_params.json --temp -40:85 --mc 500 --csv build/model_temps.csv | tee build/model.txt'
+	@mkdir -p build
+	bash -o pipefail -c '$(PYTHON) -m amebias.model --temp -40:85 --mc 500 --csv build/model_temps.csv | tee build/model.txt'
 
 # Datasheet plots from the runs of make typ, make iip3-sweep, make temps and make wake. Nothing is
 # drawn unless every input is there. PLOTS="bias_temp wake_slow" draws only those.

@@ -10,6 +10,7 @@ from scipy.special import wrightomega
 
 PROGRAM = "amebias.model"
 DEFAULT_PARAMS = "build/model_params.json"
+COMMITTED_PARAMS = Path(__file__).with_name("model_params.json")
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -329,6 +330,16 @@ def load(path):
     return params
 
 
+def params_path(given):
+    """The given file, else build/model_params.json when make model-params has written it, else the
+    committed file."""
+    if given:
+        return Path(given), "given"
+    if Path(DEFAULT_PARAMS).exists():
+        return Path(DEFAULT_PARAMS), "built"
+    return COMMITTED_PARAMS, "committed"
+
+
 def temperature_range(text):
     try:
         low, high = (float(part) for part in text.split(":"))
@@ -341,7 +352,8 @@ def temperature_range(text):
 
 def main(argv=None):
     options = argparse.ArgumentParser(prog=PROGRAM, description="bias error and IIP3 of amebias from its equations")
-    options.add_argument("--params", default=DEFAULT_PARAMS, help=f"parameter file (default {DEFAULT_PARAMS})")
+    options.add_argument("--params", help=f"parameter file (default {DEFAULT_PARAMS} when present, else the "
+                         "file committed beside this module)")
     options.add_argument("--temp", type=temperature_range, default=(-40.0, 85.0), help="LOW:HIGH in C")
     options.add_argument("--mc", type=int, default=0, help="mismatch draws at the file's own temperature")
     options.add_argument("--seed", type=int, default=MC_SEED)
@@ -354,8 +366,10 @@ def main(argv=None):
             break
     arguments = options.parse_args(argv)
     try:
-        params = load(arguments.params)
-        print(f"parameters from {params.get('source', arguments.params)}")
+        path, kind = params_path(arguments.params)
+        params = load(path)
+        print(f"parameter file {path} ({kind})")
+        print(f"parameters from {params.get('source', path)}")
         print(f"{'temp C':>7}{'IC mA':>9}{'null mA':>9}{'error %':>9}{'IIP3 dBm':>10}")
         rows = []
         for temp, corner in temperatures(params, *arguments.temp):

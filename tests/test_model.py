@@ -1,12 +1,16 @@
 import importlib.util
 import json
 import math
+import os
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from amebias import model
+from amebias import model, model_params
 from amebias.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -218,3 +222,102 @@ def test_bench_probe_missing():
 def test_bench_probe_garbled():
     with pytest.raises(bench.VariantError, match="unreadable"):
         bench.read_probes("probe i1 nan-ish")
+
+
+# COMMITTED PARAMETER FILE
+def run_model(cwd, *arguments):
+    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
+    return subprocess.run([sys.executable, "-m", "amebias.model", *arguments], cwd=cwd,
+                          capture_output=True, text=True, env=environment)
+
+
+def test_fresh_clone_reads_the_committed_file(tmp_path):
+    run = run_model(tmp_path, "--temp", "-40:85", "--mc", "500")
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines[0] == f"parameter file {model.COMMITTED_PARAMS} (committed)"
+    assert lines[1].startswith("parameters from ")
+    assert lines[2].split() == ["temp", "C", "IC", "mA", "null", "mA", "error", "%", "IIP3", "dBm"]
+    rows = [line.split() for line in lines[3:-3]]
+    assert [float(row[0]) for row in rows] == sorted(float(row[0]) for row in rows)
+    assert float(rows[0][0]) == -40.0 and float(rows[-1][0]) == 85.0
+    assert all(0.5 < float(row[1]) < 1.5 and abs(float(row[3])) < 10 for row in rows)
+    assert lines[-3].startswith("mismatch, 500 draws, seed 7, at 27")
+    sigma = float(re.search(r"sigma ([\d.]+) %", lines[-2])[1])
+    assert 3.0 < sigma < 10.0
+    assert lines[-1].startswith("IIP3: median ")
+
+
+def test_committed_file_names_its_generator():
+    params = json.loads(model.COMMITTED_PARAMS.read_text())
+    assert params["generator"].startswith("python3 -m amebias.model_params ")
+    assert "model bench" in params["source"]
+    assert {row["target"] for row in params["sensitivities"]["loops"]} >= {"loop_a", "loop_b"}
+
+
+def test_built_file_wins_over_the_committed_one(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "model_params.json").write_text(params_file(tmp_path).read_text())
+    run = run_model(tmp_path, "--temp", "-40:85")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines()[0] == "parameter file build/model_params.json (built)"
+    assert " -40.0" in run.stdout and " 27.0" in run.stdout
+
+
+def test_given_file_wins_over_both(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "model_params.json").write_text("{}")
+    path = params_file(tmp_path)
+    run = run_model(tmp_path, "--params", str(path), "--temp", "-40:85")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines()[0] == f"parameter file {path} (given)"
+
+
+def test_garbled_built_file_is_not_passed_over(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "model_params.json").write_text('{"corner": ')
+    run = run_model(tmp_path)
+    assert run.returncode == 1
+    assert "build/model_params.json: not a parameter file" in run.stderr
+
+
+# PARAMETER FILE GENERATOR
+def sensitivity_file(tmp_path, **changes):
+    record = {"source": "test table", "base_error_pct": 1.3,
+              "loops": [{"target": "loop_a", "coefficient": -2.86}, {"target": "loop_b", "coefficient": 1.24}],
+              "copies": [{"target": "xservo.xm4", "predicted": 0.93}]}
+    record.update(changes)
+    path = tmp_path / "recorded.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_generator_adds_recorded_sensitivities(tmp_path, capsys):
+    bench_file = params_file(tmp_path, sensitivities=False)
+    recorded = sensitivity_file(tmp_path)
+    assert model_params.main([str(bench_file), "--recorded", str(recorded)]) == 0
+    params = json.loads(capsys.readouterr().out)
+    assert params["sensitivities"]["loops"][0] == {"target": "loop_a", "coefficient": -2.86}
+    assert params["sensitivities"]["copies"] == [{"target": "xservo.xm4", "predicted": 0.93}]
+    assert params["generator"] == f"python3 -m amebias.model_params {bench_file} --recorded {recorded}"
+    assert "test table" in params["source"] and str(bench_file) in params["source"]
+    assert params["corner"] == json.loads(bench_file.read_text())["corner"]
+
+
+def test_generator_recorded_value_not_a_number(tmp_path, capsys):
+    recorded = sensitivity_file(tmp_path, copies=[{"target": "xservo.xm4", "predicted": "large"}])
+    assert model_params.main([str(params_file(tmp_path)), "--recorded", str(recorded)]) == 1
+    assert "sensitivity missing or not a number" in capsys.readouterr().err
+
+
+def test_generator_recorded_file_missing(tmp_path, capsys):
+    assert model_params.main([str(params_file(tmp_path)), "--recorded", str(tmp_path / "none.json")]) == 1
+    assert "none.json: file is missing" in capsys.readouterr().err
+
+
+def test_generator_needs_one_source(tmp_path):
+    with pytest.raises(SystemExit):
+        model_params.main([str(params_file(tmp_path))])
+    with pytest.raises(SystemExit):
+        model_params.main([str(params_file(tmp_path)), str(tmp_path), "--targets", "base",
+                           "--recorded", str(sensitivity_file(tmp_path))])
