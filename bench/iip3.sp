@@ -1,10 +1,13 @@
-amebias iip3: two tones at 2.40 GHz and 2.40 GHz plus the spacing, -30 dBm each from 50 ohm
+amebias iip3: two tones at 2.40 GHz and 2.40 GHz plus the spacing, -30 dBm each from 50 ohm, on the IP and on the stage alone
 .include spice/amebias.spice
 .include bench/fixture.spice
 
 * The kit's self-heating keeps the operating point from converging with every supply up, so this
 * bench runs isothermal at the ambient. The junctions rise by under 2 K at the bias point.
 .param bias_selft=0 stage_selft=0
+
+* Nodes inside the IP named here: the top-level net vb, the servo's OUT and N1 for the balanced
+* start, and the stage's base for its tone amplitude. No other inner node is referenced.
 
 * SUPPLIES AND CONTROL
 VDDB vdd 0 {vdd}
@@ -22,17 +25,39 @@ XL vrxc rfout coil
 RAT atest 0 10Meg
 CAT atest 0 10p
 
+* STAGE ALONE
+* A second stage with its own source, tones and coil, its VB driven by an ideal source at the IP's VB.
+XALONE rfina rfouta vrx vba vea 0 stage
+VICA vrx vrxa 0
+XLA vrxa rfouta coil
+.param vb_alone=0.8
+VBA vba 0 {vb_alone}
+
 * TONES
-* The window opens at 250 ns and lasts one beat period, so the run stops one beat after it opens.
-.param spacing=20e6
+* The window opens at the settling time and lasts one beat period, so the run stops one beat after it
+* opens. Until the balanced start is computed, the stage alone runs its tones at probe_spacing.
+* Steps of 5 ps keep the numerical floor near -120 dBc; at 10 ps it rises to -78 dBc, the stage
+* alone's own IM3.
+.param spacing=2e6 settle=30n tmax=5p
+.param alone_spacing={spacing} probe_spacing=100e6
+.csparam spacing_hz={spacing}
+.csparam probe_hz={probe_spacing}
 .csparam tone_upper={2.40g + spacing}
-.csparam stop={250n + 1/spacing}
+.csparam settle_s={settle}
+.csparam tmax_s={tmax}
+.csparam stop={settle + 1/spacing}
 XTONE rfin two_tone spacing={spacing}
+XTONEA rfina two_tone spacing={alone_spacing}
 
 * IC FOR DRIFT
 BIC icm 0 v=i(vic)
 XLP icm icf lowpass2
 
+* BALANCED START
+* The servo's OUT and N1 are held at these values during the transient's operating point and released
+* at t = 0. Until the first transient they are the free operating point's own values.
+.param out_ic=1.7 n1_ic=0.95
+.ic v(xdut.xl.xservo.out)={out_ic} v(xdut.xl.xservo.n1)={n1_ic}
 
 * A 1 Tohm shunt at every node lets the operating point converge at -40 C around the extracted
 * core's floating dummy nets; it draws under 4 pA a node.
@@ -46,15 +71,72 @@ XLP icm icf lowpass2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(xdut.xl.xstage.base) v(icf) i(vic)
+
+* Results of each analysis are copied into the const plot, which every later plot can read.
+
+* OPERATING POINT
 op
-let ic_ma = i(vic) * 1e3
+set last = $curplot
+setplot const
+let ic_ma = {$last}.i(vic) * 1e3
+let vb_op = {$last}.v(xdut.xl.vb)
+let out_op = {$last}.v(xdut.xl.xservo.out)
+let n1_op = {$last}.v(xdut.xl.xservo.n1)
 echo "ic_ma = $&ic_ma"
 
-* 250 ns lets the servo take up the tones' rectified current before the window opens; 5 ps steps
-* keep the numerical floor near -115 dBc.
-tran 5p $&stop 0 5p
+* DC SLOPE OF THE STAGE ALONE
+let vb_low = vb_op - 1m
+let vb_top = vb_op + 1.5m
+dc vba $&vb_low $&vb_top 1m
+set last = $curplot
+setplot const
+let ic_alone = {$last}.i(vica)[1]
+let slope = ({$last}.i(vica)[2] - {$last}.i(vica)[0]) / 2m
+
+* RECTIFIED CURRENT
+* The stage alone at the operating point's VB, with its tones 100 MHz apart so that one whole beat
+* lasts 10 ns. With its base fed from an ideal source the tones' DC shift of IC does not depend on
+* their spacing, so it stands for the spacing of the main run.
+alterparam vb_alone = $&vb_op
+alterparam alone_spacing = $&probe_hz
+alterparam out_ic = $&out_op
+alterparam n1_ic = $&n1_op
+reset
+save i(vica)
+let probe_start = 5n
+let probe_stop = probe_start + 1 / probe_hz
+tran 10p $&probe_stop $&probe_start 5p
+linearize i(vica)
+set last = $curplot
+setplot const
+let samples = {$last}.i(vica)
+let count = length(samples)
+let ic_tones = (mean(samples) * count - (samples[0] + samples[count - 1]) / 2) / (count - 1)
+let rect_pct = 100 * (ic_tones / ic_alone - 1)
+echo "rect_pct = $&rect_pct"
+
+* BALANCED START
+* A slow servo would take microseconds to take up the rectified current. VB is lowered by the shift
+* over the stage's slope, and OUT with it through the follower, so that the mean IC under the tones
+* is the operating point's. N1 keeps its value, so the Miller capacitance's charge moves with OUT as
+* it does in the settled loop.
+let vb_shift = -(ic_tones - ic_alone) / slope
+let vb_balanced = vb_op + vb_shift
+let out_balanced = out_op + vb_shift
+let vb_shift_mv = vb_shift * 1e3
+echo "vb_shift_mv = $&vb_shift_mv"
+alterparam vb_alone = $&vb_balanced
+alterparam alone_spacing = $&spacing_hz
+alterparam out_ic = $&out_balanced
+reset
+
+* TWO TONES
+* Only the window and 1 ns before it are stored.
+save v(rfout) v(xdut.xl.xstage.base) v(icf) v(rfouta)
+let store = settle_s - 1n
+tran $&tmax_s $&stop $&store $&tmax_s
 wrdata iip3_tran.txt v(rfout) v(xdut.xl.xstage.base) v(icf)
+wrdata iip3_alone.txt v(rfouta)
 
 * TONE FILE
 * Written last because numdgt also widens wrdata's columns. print is used because echo keeps only
