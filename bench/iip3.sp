@@ -30,7 +30,8 @@ CAT atest 0 10p
 XALONE rfina rfouta vrx vba vea 0 stage
 VICA vrx vrxa 0
 XLA vrxa rfouta coil
-.param vb_alone=0.8
+* The operating point at slow converges with 0.85 V here and not with 0.8 V.
+.param vb_alone=0.85
 VBA vba 0 {vb_alone}
 
 * TONES
