@@ -120,6 +120,9 @@ def two_tone(path, time, out, start, lower, upper):
     im5 = [3 * tone1 - 2 * tone2, 3 * tone2 - 2 * tone1]
     low, high = np.ceil(FLOOR_BAND_HZ[0] * period - 1e-6), np.floor(FLOOR_BAND_HZ[1] * period + 1e-6)
     others = [index for index in range(int(low), int(high) + 1) if index not in tones + im3 + im5]
+    if not others:
+        raise MeasurementError(f"{path}: the tones lie {(upper - lower) / 1e6:g} MHz apart, which leaves "
+                               "no bin between 2.0 and 2.8 GHz for the floor")
 
     spectrum = amplitudes(resample(time, out, start, period))
     fundamental_db = db(spectrum[tones]).mean()

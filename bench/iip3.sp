@@ -30,9 +30,10 @@ CAT atest 0 10p
 XALONE rfina rfouta vrx vba vea 0 stage
 VICA vrx vrxa 0
 XLA vrxa rfouta coil
-* The operating point at slow converges with 0.85 V here and not with 0.8 V.
-.param vb_alone=0.85
-VBA vba 0 {vb_alone}
+* The operating point at slow converges with 0.85 V here and not with 0.8 V. vb_step lifts VB during
+* the rectified-current run only, to give the stage's slope under the tones.
+.param vb_alone=0.85 vb_step=0
+VBA vba 0 dc {vb_alone} pwl(0 {vb_alone} 15n {vb_alone} 15.1n {vb_alone + vb_step})
 
 * TONES
 * The window opens at the settling time and lasts one beat period, so the run stops one beat after it
@@ -85,34 +86,29 @@ let out_op = {$last}.v(xdut.xl.xservo.out)
 let n1_op = {$last}.v(xdut.xl.xservo.n1)
 echo "ic_ma = $&ic_ma"
 
-* DC SLOPE OF THE STAGE ALONE
-let vb_low = vb_op - 1m
-let vb_top = vb_op + 1.5m
-dc vba $&vb_low $&vb_top 1m
-set last = $curplot
-setplot const
-let ic_alone = {$last}.i(vica)[1]
-let slope = ({$last}.i(vica)[2] - {$last}.i(vica)[0]) / 2m
-
 * RECTIFIED CURRENT
 * The stage alone at the operating point's VB, with its tones 100 MHz apart so that one whole beat
-* lasts 10 ns. With its base fed from an ideal source the tones' DC shift of IC does not depend on
-* their spacing, so it stands for the spacing of the main run.
+* lasts 10 ns, then with VB 1 mV higher from 15 ns. With its base fed from an ideal source the tones'
+* DC shift of IC does not depend on their spacing, so it stands for the spacing of the main run. A DC
+* sweep would be simpler, but its operating points do not converge at slow.
 alterparam vb_alone = $&vb_op
+alterparam vb_step = 1m
 alterparam alone_spacing = $&probe_hz
 alterparam out_ic = $&out_op
 alterparam n1_ic = $&n1_op
 reset
 save i(vica)
-let probe_start = 5n
-let probe_stop = probe_start + 1 / probe_hz
-tran 10p $&probe_stop $&probe_start 5p
+tran 10p 30n 0 5p
 linearize i(vica)
 set last = $curplot
 setplot const
 let samples = {$last}.i(vica)
-let count = length(samples)
-let ic_tones = (mean(samples) * count - (samples[0] + samples[count - 1]) / 2) / (count - 1)
+let ic_alone = samples[0]
+let first = samples[500,1500]
+let second = samples[2000,3000]
+let ic_tones = (mean(first) * 1001 - (first[0] + first[1000]) / 2) / 1000
+let ic_lifted = (mean(second) * 1001 - (second[0] + second[1000]) / 2) / 1000
+let slope = (ic_lifted - ic_tones) / 1m
 let rect_pct = 100 * (ic_tones / ic_alone - 1)
 echo "rect_pct = $&rect_pct"
 
@@ -127,6 +123,7 @@ let out_balanced = out_op + vb_shift
 let vb_shift_mv = vb_shift * 1e3
 echo "vb_shift_mv = $&vb_shift_mv"
 alterparam vb_alone = $&vb_balanced
+alterparam vb_step = 0
 alterparam alone_spacing = $&spacing_hz
 alterparam out_ic = $&out_balanced
 reset

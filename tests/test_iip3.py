@@ -108,6 +108,12 @@ def test_incomplete_tone_file(tmp_path, text, message):
     assert message in failure(tmp_path, "--tones", "iip3_tones.txt")
 
 
+def test_tones_too_far_apart_for_a_floor():
+    # 200 MHz apart, every bin of the floor band is a tone or an intermodulation product.
+    message = failure(CASES / "iip3_cubic", "--f2", "2.6e9")
+    assert "no bin between 2.0 and 2.8 GHz" in message
+
+
 def test_tones_given_twice():
     run = cli("--dir", str(CASES / "iip3_spacing"), "--tones", "iip3_tones.txt", "--f2", "2.41e9")
     assert run.returncode == 2
