@@ -38,9 +38,9 @@ VBA vba 0 dc {vb_alone} pwl(0 {vb_alone} 15n {vb_alone} 15.1n {vb_alone + vb_ste
 * TONES
 * The window opens at the settling time and lasts one beat period, so the run stops one beat after it
 * opens. Until the balanced start is computed, the stage alone runs its tones at probe_spacing.
-* Steps of 5 ps keep the numerical floor near -120 dBc; at 10 ps it rises to -78 dBc, the stage
-* alone's own IM3.
-.param spacing=2e6 settle=30n tmax=5p
+* Steps of 7.5 ps keep the numerical floor at -104 dBc or lower at typ and slow, 35 dB under the stage
+* alone's IM3; at 9 ps it rises to -95 dBc at typ, and at 10 ps to -78 dBc.
+.param spacing=2e6 settle=30n tmax=7.5p
 .param alone_spacing={spacing} probe_spacing=100e6
 .csparam spacing_hz={spacing}
 .csparam probe_hz={probe_spacing}
