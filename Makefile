@@ -73,10 +73,11 @@ iip3-spacing: all
 	cat build/iip3_spacing.txt; test $$sim -eq 0 -a $$table -eq 0
 
 # Crossing corners outside CI, recorded in doc/results.rst: ss at -40 C and 3.6 V, ff at 85 C and
-# 3.0 V, then ss and ff with the passives at the other extreme. iip3 is left out for its run time.
+# 3.0 V, then ss and ff with the passives at the other extreme. iip3 runs with the tones 2 MHz apart.
 CROSSINGS := slow_high,fast_low,slow_bcs,fast_wcs
 crossings: all
-	bash -o pipefail -c 'signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml null supply stab startup atest wake sequence --corner $(CROSSINGS) --samples 0 | tee build/crossings.log'
+	bash -o pipefail -c 'signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml null supply stab startup atest wake sequence modes vbz --corner $(CROSSINGS) --samples 0 | tee build/crossings.log'
+	bash -o pipefail -c 'signoff sim -j $(JOBS) --out build/crossings_iip3 bench/crossings.toml iip3 --corner $(CROSSINGS) --samples 0 --at spacing=2e6 | tee -a build/crossings.log'
 
 # The null bench at the typical process and 3.3 V from -40 to 85 C, on the extracted core, recorded
 # in doc/results.rst. build/temps.csv feeds make plots.
