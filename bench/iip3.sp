@@ -40,7 +40,9 @@ VBA vba 0 dc {vb_alone} pwl(0 {vb_alone} 15n {vb_alone} 15.1n {vb_alone + vb_ste
 * opens. Until the balanced start is computed, the stage alone runs its tones at probe_spacing.
 * Steps of 7.5 ps keep the numerical floor at -104 dBc or lower at typ and slow, 35 dB under the stage
 * alone's IM3; at 9 ps it rises to -95 dBc at typ, and at 10 ps to -78 dBc.
-.param spacing=20e6 settle=30n tmax=7.5p
+* The present servo follows the beat and settles from the balanced start over about 200 ns, so the
+* window opens at 250 ns; a servo that does not follow the beat would start settled.
+.param spacing=20e6 settle=250n tmax=7.5p
 .param alone_spacing={spacing} probe_spacing=100e6
 .csparam spacing_hz={spacing}
 .csparam probe_hz={probe_spacing}
