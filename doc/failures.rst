@@ -430,3 +430,183 @@ With the pin and MINC's source both hanging from gc, the pin sits only VGS(MINC)
 MINC's source (0.12 to 0.14 V with MF at 40 um), which is under MINC's saturation voltage. Raising
 the pin would cost the reading instead, because the bench source's 1 Mohm takes about 1 % of IREF
 for every 0.2 V at the pin. The replica of the input follower above replaced the cascode.
+
+Servo slow mode, first attempt: a switched Miller capacitor
+------------------------------------------------------------
+
+The servo must follow the beat of close tones no longer once it has woken: fast during the
+wake-up, then at least 100 times slower. The first attempt kept the amplifier, its currents and CC
+as they are and joined a 202 pF Miller capacitor (CBIG, 24 cap_cmim of 75 by 75 um, P to E2C, with
+E2C driven by a second follower QC2 from OUT) to N1 through MSN (20 by 0.5 um) once an R·C timer
+(a 5 uA copy into 4.8 pF against the same copy into 200 kohm of rppd, with a PMOS comparator) had
+fired. While the servo was fast, MSR held P at a replica of M6's gate (M6R, MPLR, QCR). The entries
+below record what the attempt met, in order. It was not kept: its netlists are not in the tree, and
+its figures come from signoff sim runs of its own schematic servo and timer with the extracted core.
+
+The replica was meant to leave CBIG carrying N1 - E2C when it is joined.
+With MPLR an exact copy of MPL the replica sat 1.9 mV above N1 at typ, because M6 runs at MPL's
+current less the base currents of QC, QF and QC2 (about 4 % of 10 uA), and the step at the change was
+several per cent of IC. MPLR is 3.95 um wide instead of 4 um, which nulls the difference at typ
+(0.1 mV) with MNCR at 20 uA. The correction rests on the npn current gain and does not hold over the corners; a copy
+that loads ROUT with the same base currents would cost about 100 uA of supply current.
+
+Servo slow mode: replica ringing once released
+----------------------------------------------
+
+With MSR open, the replica loop (M6R, ROUT, QCR) had no dominant pole and rang, and the wake bench
+stopped with a time step too small 1.25 us after PD fell. CRO (1 pF on ROUT) makes ROUT the dominant
+node.
+
+Servo slow mode: flat loop gain above the switch zero
+-----------------------------------------------------
+
+With MSN at 2 um the stab bench read a slow crossover of 25 kHz but a loop gain of 0.195 at 1 MHz,
+because MSN's on-resistance (about 6 k) in series with CBIG puts a zero near 130 kHz. MSN is now
+20 um (about 600 ohm).
+
+Servo slow mode: precharge too slow at the slow corner
+------------------------------------------------------
+
+With MSR at 2 um and QC2 at 5 uA, P still lagged N1 by 4.6 mV when the mode changed at slow, and IC
+stepped by +15 %. The charging path of CBIG (MSR, the replica and QC2's emitter resistance) had a
+time constant near 2.5 us. MSR is now 20 um and QC2 runs at 20 uA.
+
+Servo slow mode: gate ramps coupling into N1
+--------------------------------------------
+
+With the precharge within 0.4 mV, IC still fell by 3 % at typ as soon as SLOW rose, before MSN
+conducted. The rising gate of the 20 um MSN couples into N1 through its overlap capacitance, and
+the fast loop holds an error for as long as the ramp lasts. Dummies of half MSN's width on N1 and on
+P, whose gates fall as MSN's rises, cancel the channel and overlap charge. Falling from the start of
+the change, they pushed IC 13 % up during the change, so their ramp now starts only once MSN's gate
+passes an inverter threshold.
+
+Servo slow mode: bias nodes kicked by the ramps
+-----------------------------------------------
+
+The precharge on CBIG was captured 1 to 2 mV off, and IC dipped by 3 % as SLOW rose, because the
+ramp sinks switched on with their drains at 0 V and kicked NB (which also biases the 90 uA follower
+sink and the replica's sink) while MSR was still closed. MFX, MGX and MDX now carry the ramp currents
+while the servo is fast, so that NB and IBP see no step. With this, ic_step_pct read +0.10 % at typ.
+
+Servo slow mode: replica switched off
+-------------------------------------
+
+Switching the replica off once MSN conducted (a PMOS in series with MPLR's drain and an NMOS with
+MNCR's) saved 25 uA in slow mode, but MPLR's drain stepped to VDD and kicked IBP, which carries MPL.
+OUT fell by 19 mV for about 20 ns and IC by 14 %, which set settle_us at 1.67 us at typ. The replica
+now stays on.
+
+Servo slow mode: open at the slow and fast corners
+--------------------------------------------------
+
+On the design of this entry the wake bench (signoff sim signoff/amebias.toml wake --samples 0;
+schematic servo and timer, extracted core) reads ic_step_pct +0.16 % at typ, +5.1 % at slow and
+-5.0 % at fast. Three causes remain. The replica's trim of MPLR holds at typ only, because the
+followers' base currents and N1 - E2 (-15 mV at typ, +21 mV at slow, -52 mV at fast) change with the
+corner. While MSR opens, the main loop still answers the first part of MSN's gate ramp, so E2C moves
+under CBIG and the captured voltage is off by 1 to 2 mV at slow; opening MSR fast instead put 1 mV
+of its channel charge on P and read +0.66 % at typ. The same ramp holds IC 2 to 3 % low for about
+0.3 us before MSN conducts, which sets settle_us at 1.52 us at typ and 5.0 us at slow against the
+1 us of the wake row. Five mismatch seeds at typ (wake --samples 5 --seed 7) read ic_step_pct from
+-8.1 to +5.6 %, because the replica's devices do not match M6 and MPL to the 0.1 mV that the step
+needs.
+
+The timer reads slow_us 1.17, 1.41 and 0.98 us at typ, slow and fast. RT is 17 % higher at slow and
+13 % lower at fast than at typ, and the comparator adds 0.1 to 0.2 us, so the 1.0 to 1.3 us window
+cannot hold with an rppd RT alone.
+
+The stab bench reads 54.3, 53.2 and 53.7 degrees at 3.80, 4.13 and 3.61 MHz in fast mode at typ,
+slow and fast, and 92.2, 92.0 and 92.4 degrees at 24.5, 27.0 and 23.8 kHz in slow mode, with a loop
+gain of 0.050, 0.048 and 0.052 at 1 MHz (CBIG is too small, and MSN's 600 ohm puts a zero near
+1.3 MHz). The
+supply bench reads idd_ma 0.880 at typ, 59 uA over the design before the slow mode.
+
+Stab bench: no operating point at slow with the slow mode
+---------------------------------------------------------
+
+With the timer and the slow-mode nodes added, the stab bench found no operating point at slow
+(transient operating point, time step too small). Nodesets for P, NR, E2C, ROUT, the gate ramps,
+the mode and the timer's capacitor let it converge.
+
+Servo slow mode, second attempt: a lag network in the sense path
+----------------------------------------------------------------
+
+The second attempt left the amplifier and CC alone and slowed the loop in the path that senses the
+stage's emitters: Rf (32 Mohm of rppd, 16 segments of 2 Mohm at 0.5 um) from VE to GS with Cf
+(0.47 pF) across it, and CB (about 110 pF of cap_cmim) from GS to VSS, so that the loop sees VE
+through alpha = Cf/(Cf + CB) = 1/234 above 1/(2 pi Rf Cf). An identical network sat on the IBIAS
+input, since a lag on one input alone passes IBIAS to VE with a gain of up to 1/alpha. MS1 shorted
+Rf, MS3 held CB at the input and MS2 joined CB to GS at the change, with a 290 ns gate ramp. The
+timer was the first attempt's with a 3.6 pF CT. It was not kept: its netlists are not in the tree,
+and its figures come from signoff sim runs of its own schematic servo and timer with the extracted
+core.
+
+The first network put Rf (32 Mohm of 0.5 um rppd in 16 segments) from VE to GS and Rz (150 k)
+in series with CB (101 pF) from GS to VSS. The stab bench (signoff sim signoff/amebias.toml stab
+--corner typ --samples 0, schematic) read -64.9 degrees at 13.0 kHz in slow mode and a loop gain of
+2.2e-7 at 1 MHz. The kit's rppd carries 90 aF/um² and 25 aF/um to the substrate, about 5.9 pF over
+the 32 Mohm, so Rf is an RC line with its corner near 1 kHz, and VE reached GS only through it.
+
+Taking the attenuation from a capacitor instead (Cf = 0.47 pF across Rf, CB joined to GS, alpha =
+Cf/(Cf + CB)) gave the right gain at 1 MHz (0.0205), but near 7 kHz the line's lagging current
+cancelled Cf's and the loop crossed at 7.2 kHz with -1.9 degrees. A scratch run with ideal
+resistors in place of the rppd segments read 65.6 degrees at 22.8 kHz. A capacitor CK from the
+input to node k of Rf, 0.37 pF x (16 - k)/k, restores the resistive division at every node, and the
+same stab run then read 65.5 degrees at 22.8 kHz with 0.0205 at 1 MHz. Each network carries 14 pF
+of CK for this.
+
+Timer off in slow mode: gate-line switch
+----------------------------------------
+
+The first way to turn the timer's currents off in slow mode switched their gate line from IBP to
+VDD (a PMOS pass from IBP, gate SLOW, and a PMOS pull-up, gate FB). Both conduct for a moment while
+FB falls, so VDD reached IBP, the servo's own bias line. In a scratch wake run at typ (ideal
+resistors for Rf) IC fell from 0.99 to 0.20 mA at the change and then rose to 30 mA in slow mode.
+The timer's four current sources now keep their gates on IBP and take their sources from a rail VT
+that MGS cuts in slow mode, and a weak MFL latches FB low. CVT (2 pF) on VT lets the sources' gate
+charge leave IBP over about 0.4 us; without it IC still jumped to 4.3 mA for a few ns at the change.
+
+Servo slow mode: the state at the change
+----------------------------------------
+
+With both inputs behind matched lag networks, the wake bench at typ (wake --corner typ) read
+ic_step_pct -9.8 %, and IC then fell to 0.13 uA by 25 us. A scratch run of the same circuit saving
+the network nodes shows the cause. When the switches opened, 1.36 us after PD fell, the fast loop
+had not yet brought VE to IBIAS (11.89 against 12.04 mV) and MS3 left CV 0.8 mV behind VE, so GS and
+GR were frozen 40 uV apart. In slow mode the loop can move GS only through Cf, that is by moving VE
+234 times as far, and 40 uV asks for 9.4 mV at VE, which cuts the stage off. IC had not recovered
+25 us later.
+
+For 0.3 % of IC the two networks' states at the change must agree to alpha x 0.3 % x 12.9 mV,
+about 0.17 uV. The fast loop's own tracking error 1.3 us after PD, the switches' charge (a scratch
+run of one 0.5 um switch alone, its gate ramped over 10 us, left 5.6 uV on 100 pF) and the mismatch
+between the two sides' switches each exceed that by one to two orders of magnitude. A lag in the
+sensing path is therefore not a usable slow mode at this alpha, whatever the precharge. The same lag also leaves
+the amplifier's own input noise and offset drift with the forward gain of the fast loop (about 37
+at 100 kHz, from its 3.7 MHz crossover) between the slow and fast crossovers, where the fast loop
+held them at unity. No noise run has been made of this. None of this is fixed in this design.
+
+With the super-follower feed in place and CT at 3.6 pF, the wake bench (wake, schematic servo and
+timer, extracted core) reads ic_step_pct +11.3, +14.4 and +9.2 % at typ, slow and fast, with IC
+still drifting 20 us after the change, and slow_us 1.10, 1.25 and 0.98 us. The stab bench reads
+the fast loop at 56.9, 55.6 and 56.3 degrees (3.75, 4.09 and 3.52 MHz) and the slow loop at 64.3,
+68.4 and 60.3 degrees (21.6, 23.3 and 21.3 kHz), with a slow loop gain of 0.019, 0.021 and 0.018
+at 1 MHz, so the loops themselves are sound and the change alone fails.
+
+Stiff base feed: super follower
+-------------------------------
+
+QF's collector now feeds X, a node under RX (40 k) from VDD, through the cascode MXC, and X drives
+MPS, a PMOS from VDD into VB, with the 90 uA sink MNS kept. An AC run of the whole IP on the stab
+deck, with 1 A into vb at the slow-mode operating point, read 61 ohm from 0.5 to 5 MHz, 67 ohm at
+20 MHz, 13.8 and 7.1 ohm at 2.4 and 4.8 GHz, and a peak of 950 ohm at 126 MHz. With a resistor at X,
+gm(QF) x RX equals VSG(MPS)/VT, about 31, so the low-frequency impedance is 1/(31 gm(MPS)) whatever
+RX is, and the peak shows the inner loop near its edge (the X pole near 13 MHz under VB's own).
+
+A scratch run of the feed alone, OUT held by a source, read 35 and 45 ohm at 1 and 20 MHz with the
+sink at 130 uA and MPS at 80 um, but with that set the wake bench at typ oscillated near 8 MHz in
+the fast phase (IC swinging between 0 and 23 mA). With the 90 uA set the fast phase settles, but IC
+peaks at 12.1 mA, twelve times its final value, for about 5 ns 0.37 us after PD falls, while MPS
+charges VB. The feed meets neither the 50 ohm from 0.5 to 20 MHz nor the wake peak, and is not
+fixed in this design.
