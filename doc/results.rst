@@ -9,21 +9,34 @@ error as its schematic to four digits at typ.
 
 The IIP3 window and IIP3 against bias sections were run on the first cut, before the estimated wire
 loads were added, and have not been rerun since. The sections on tone spacing and the base network
-are from the present design.
+are from the design before the repaired I2 copy; IIP3 beside the stage alone and the crossings of
+the present design are from the present one.
 
 Whole sign-off run of the present design
 ----------------------------------------
 
-``bash .ci/run`` on a clean clone of commit c95bbaa (extracted core, with the model bench and the
-fault d_copy_wide) took 41 minutes 44 seconds with nothing else running, against the 30 minutes
-that CI aims at; the earlier landing's runs took 23 and 50 minutes. pytest passed 163 cases,
-signoff/core.toml ended SIGNOFF PASS, and signoff/amebias.toml ended SIGNOFF PASS with 29 of 29
-spec items met (the spec group took 1972 s and the three faults 488 s). The stretch rows iip3_high
-(+0.78 dBm) and model_iip3_flat (6.68 dB) were missed and gate nothing. The README's table gives
-its figures. A second clean-clone run on commit 16645d0, whose .ci/run also prints signoff/pending,
-took 35 minutes 26 seconds and gave the same verdicts and figures. A third on commit eba1659,
-with the specification's lock beside the clone (LOCK PASS in both configurations), took 35 minutes
-56 seconds, again with the same verdicts and figures.
+``bash .ci/run`` on a clean clone of commit d5ba2d9 (extracted core, the repaired I2 copy, the
+shortened benches), with a copy of the specification's lock beside it and an empty HOME, took
+23 minutes 28 seconds of wall time and 102.3 CPU-minutes (user 6138 s, system 44 s, from
+``/usr/bin/time`` around the script) while up to five other simulations shared the machine.
+pytest passed 181 cases, signoff/core.toml ended SIGNOFF PASS (lock, DRC, LVS, its row and the
+layout fault), and signoff/amebias.toml ended SIGNOFF PASS with LOCK PASS, 32 of 32 spec items met
+(the spec group took 1223 s) and faults 3 of 3 caught (105 s). The stretch rows iip3_high
+(+0.74 dBm) and model_iip3_flat (6.38 dB) were missed and gate nothing. The README's table gives
+its figures, and the commits after it change only documents, the committed model parameter file
+and signoff/pending.
+
+The earlier design's clean-clone runs (commits c95bbaa, 16645d0 and eba1659) took 41 minutes
+44 seconds, 35 minutes 26 seconds and 35 minutes 56 seconds, with the review's estimate of about
+250 CPU-minutes. The CPU went down as follows, each bench measured with ``signoff sim`` at one
+corner on the same machine: the null bench from 6.2 to about 0.9 CPU-minutes (the bias point ends
+at 12 us with a 5 ns step limit, and the swept stage's transfer runs in its own circuit without
+the IP, over 2 us instead of 20 us; the null current agrees within 0.002 %), supply from 5.9 to
+2.6 (PD rises at 12 us, a 2 ns step limit), startup by about a third (both ramps end at 12 us
+instead of 20 us),
+sequence from 5.6 to 2.2 (a 20 ns step limit through the 50 us holds), and iip3 from 11 to 11.4
+CPU-minutes a corner at 20 MHz, now with the stage alone beside the IP at 7.5 ps steps. No settle
+that a row reads was cut: IC, the figures of the rows and the null agree with the longer runs.
 
 Whole sign-off run with the reference cascode at 10 um
 ------------------------------------------------------
@@ -871,8 +884,12 @@ typ --samples 0`` on commit 020296b (extracted core, schematic elsewhere):
      - 482, at 6.3 MHz
      -
 
-The 353 ohm at 20 MHz is the scratch run's figure above. The two beat rows stand in
-signoff/pending until the stiff feed is built.
+With the repaired I2 copy (commit c0d4c5a), ``signoff sim signoff/amebias.toml vbz --corner
+typ,slow,fast --samples 0`` reads 81.1, 56.7 and 101 ohm at 1 MHz, 360, 294 and 419 ohm at 20 MHz,
+13.6, 12.6 and 15.0 ohm at 2.4 GHz and 7.0, 6.4 and 7.8 ohm at 4.8 GHz at typ, slow and fast, with
+the largest value between 0.5 and 20 MHz 495, 394 and 588 ohm near 6 MHz. The follower meets the
+RF figures and misses 50 ohm at the beat everywhere. The bench holds no rows until the stiff feed is
+built (signoff/pending).
 
 IIP3 beside the stage alone
 ---------------------------
@@ -979,6 +996,56 @@ deck, extracted core, schematic stage and servo, read iip3_dbm +0.74 dBm beside 
 stage alone (loss 7.77 dB), ic_drift_pct -0.002 %, drift_sideband_dbc -109.1 dBc and floor_dbc
 -97.4 dBc, in 11.4 minutes with two other runs on the machine. The three corners of the CI run of
 this design are in the README.
+
+The present design against the stage alone, extracted core and schematic stage and servo. The
+20 MHz columns are the CI run of commit d5ba2d9; the 2 MHz columns are ``signoff sim
+signoff/amebias.toml iip3 --corner typ`` and ``--corner slow`` with ``--at spacing=2e6`` on the
+deck of commit c0d4c5a (about 28 and 30 CPU-minutes, with the window at 250 ns; the post was rerun
+by hand with ``--t0 250e-9`` on the typ run, which had started before the post's window was moved).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ, 20 MHz
+     - slow, 20 MHz
+     - fast, 20 MHz
+     - typ, 2 MHz
+     - slow, 2 MHz
+   * - iip3_dbm (IP)
+     - +0.74
+     - -2.22
+     - +0.46
+     - -7.60
+     - -10.08
+   * - iip3_alone_dbm
+     - +8.51
+     - +4.37
+     - +9.53
+     - +8.75
+     - +4.78
+   * - iip3_loss_db
+     - 7.77
+     - 6.59
+     - 9.08
+     - 16.35
+     - 14.87
+   * - drift_sideband_dbc
+     - -109.1
+     - -95.3
+     - -83.9
+     - -93.4
+     - -90.1
+   * - floor_dbc (IP)
+     - -97.4
+     - -96.4
+     - -95.4
+     - -106.1
+     - -102.3
+
+The servo costs 6.6 to 9.1 dB at 20 MHz and 15 to 16 dB at 2 MHz, as before the repaired I2 copy.
+The 1 and 5 MHz spacings were not rerun on this bench; the former bench read -6.79 and -9.66 dBm
+at 5 MHz at typ and slow (IIP3 against tone spacing above).
 
 The runs above use 5 ps steps. The bench now steps at 7.5 ps, the largest step tried whose floor
 stays 20 dB under the stage alone's IM3 at typ and slow. Each row is a typ or slow run at 20 MHz
@@ -1223,8 +1290,7 @@ Crossings of the present design
 -------------------------------
 
 ``make crossings`` on commit c0d4c5a (extracted core, every other block schematic, the repaired I2
-copy) ran every bench below at the four crossings; the iip3 runs at 2 MHz follow in the next
-section. Each figure is read against the specification's limit by hand.
+copy) ran every bench below at the four crossings; the iip3 runs at 2 MHz follow the table. Each figure is read against the specification's limit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -1386,6 +1452,43 @@ modes bench), for about 10 ns, against the project row's 1.3 (signoff/pending). 
 finds its operating point at slow_bcs. The ATEST reading is within 0.61 % of R1 at every
 crossing, where the former copy read up to +12.5 %. A 100 mV VDD step in 100 ns moves IC by
 19 to 26 % for a moment at every crossing, and it is back within 0.12 % 6 us later.
+
+The second command of ``make crossings`` ran iip3 with the tones 2 MHz apart at the same four
+crossings (about 30 CPU-minutes each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_high
+     - fast_low
+     - slow_bcs
+     - fast_wcs
+   * - iip3_dbm (IP)
+     - -10.06
+     - -7.20
+     - no operating point
+     - -6.58
+   * - iip3_alone_dbm
+     - +4.92
+     - +9.08
+     - 
+     - +7.38
+   * - iip3_loss_db
+     - 14.98
+     - 16.29
+     - 
+     - 13.96
+   * - drift_sideband_dbc
+     - -86.8
+     - -87.4
+     - 
+     - -77.8
+
+At slow_bcs the operating point of the two-tone run, with the servo's OUT and N1 held by ``.ic`` at
+the balanced start, did not converge (time step too small), while the run's first operating point
+and the rectified-current run did. At fast_wcs the drift's sidebands read -77.8 dBc, over the
+-80 dBc that iip3_drift holds at the locked corners. Both stand in signoff/pending (cross_iip3).
 
 
 Model against transistors

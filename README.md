@@ -67,12 +67,14 @@ On a fresh machine with the tools below, two commands do all the set-up and the 
     make test    # builds everything, runs pytest and the whole sign-off (what CI runs)
 
 Other targets: `make corners`, `make mc SEED=7`, `make wake`, `make testmode`, `make heat`,
-`make temps`, `make iip3-sweep` and `make iip3-spacing` (IIP3 at typ and slow with the tones 2, 5 and
-20 MHz apart); `make plots` redraws the datasheet's plots from the last runs of
-those targets, and needs matplotlib (`pip install .[plots]`).
-`make inject` and then `make model-params` write the model's parameter file from the model bench at
-typ and the injection runs, and `make model` runs `python -m amebias.model --temp -40:85 --mc 500`
-on it.
+`make temps`, `make crossings` (every whole-circuit bench at four crossing corners, iip3 with the
+tones 2 MHz apart), `make iip3-sweep` and `make iip3-spacing` (IIP3 at typ and slow with the tones
+1, 2, 5 and 20 MHz apart, the stage alone beside each run); `make plots` redraws the datasheet's
+plots from the last runs of those targets, and needs matplotlib (`pip install .[plots]`).
+`python -m amebias.model --temp -40:85 --mc 500` (or `make model`) runs on a fresh clone: it reads
+build/model_params.json when present and otherwise the committed amebias/model_params.json, which
+`make model-params-committed` regenerates. `make inject` and then `make model-params` write
+build/model_params.json from the model bench at typ and the injection runs.
 `make core` draws and extracts the core and reruns the null bench on it.
 `make logic-bench` runs the Icarus testbenches of ctrl on the RTL and on the mapped netlist, and
 `make flow` places and routes the mapped netlist with OpenROAD-flow-scripts into build/flow (about
