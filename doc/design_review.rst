@@ -22,13 +22,13 @@ runs in doc/results.rst, which name their core.
      - critical
      - No large capacitor in the servo loop. An npn13G2 follower drives the bases through the
        50 ohm termination; its output carries 4.5 pF of cap_cmim as RF ground.
-     - wake bench on the extracted core, printing slew_us and settle_us apart: settle WAKE_SLOW us
+     - wake bench on the extracted core, printing slew_us and settle_us apart: settle 0.826 us
        at slow (row wake, CI run of this design).
    * - 2
      - The bias supply current comes to about 1.0 mA at typ.
      - critical
      - Stack B's cancel branch is 10 R1 at I2/10, and the divider runs at a tenth of scale.
-     - supply bench at typ, printing I1, I2, IB, IBIAS and the VDDD current: idd_ma IDD_TYP (CI
+     - supply bench at typ, printing I1, I2, IB, IBIAS and the VDDD current: idd_ma 0.805 (CI
        run of this design).
    * - 3
      - IIP3 at the DC null misses the rows: no base termination, second harmonic on the coil.
@@ -36,7 +36,7 @@ runs in doc/results.rst, which name their core.
      - 50 ohm rppd termination to the RF-grounded follower, a cap_cmim from the collector to VRX
        that tunes the coil, and a low base impedance at the tone spacing.
      - iip3 bench at the three corners with the tones 20 MHz apart, printing vbase_tone_mv and the
-       stage alone beside the IP: IIP3_TYP, IIP3_SLOW and IIP3_FAST dBm at typ, slow and fast (CI
+       stage alone beside the IP: +0.74, -2.22 and +0.46 dBm at typ, slow and fast (CI
        run of this design). make iip3-sweep records IIP3 against a bias offset of -15 % to +15 %.
    * - 4
      - The replica at 200 uA and 1.4 V heats by 3.2 K and biases the extraction by +6.4 %.

@@ -26,38 +26,47 @@ to the same drop over R1/30 as IBIAS makes over R1.
 
 The core (both stacks, the replica and every R1 segment) is drawn by layout/core.tcl, and every
 bench simulates its extraction; the stage and the other blocks are schematic. `signoff run
-signoff/core.toml` passes DRC, LVS, its own row and its layout fault on the drawn core. The figures below are from `bash .ci/run`
-on a clean clone of this design (extracted core), which ended SIGNOFF PASS on both configurations,
-with every binding row met and the two stretch rows missed; the typ, slow and fast split of a row
-comes from `signoff sim` runs of the same netlists, which gave the same worst values.
+signoff/core.toml` passes DRC, LVS, its own row and its layout fault on the drawn core. The
+figures below are from `bash .ci/run` on a clean clone of this design (extracted core), which ended
+SIGNOFF PASS on both configurations with every binding and project row met and the two stretch
+rows missed, in 23.5 minutes and 102 CPU-minutes; the typ, slow and fast split is that run's.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| bias_error | ±10 % | +1.30 % | +1.30 % | +1.08 % | met |
-| bias_error_mc, 30 samples at typ | ±20 % | -10.70 to +12.76 % (sigma 5.88 %) | | | met |
+| bias_error | ±10 % | +1.21 % | +1.25 % | +0.95 % | met |
+| bias_error_mc, 30 samples at typ | ±20 % | -10.46 to +9.47 % (sigma 5.74 %) | | | met |
 | npn_vce | ≤ 1.5 V | 1.18 V | 1.07 V | 1.30 V | met |
-| iip3_typ, iip3 | ≥ 0 dBm typ, ≥ -5 dBm | +0.78 dBm | -2.31 dBm | +0.39 dBm | met |
-| iip3_high (stretch) | ≥ +10 dBm | +0.78 dBm | | | missed, gates nothing |
-| atest_r1, atest_ic_shift | ±10 %, ±1 % | +5.48 %, 0.0001 % | +5.49 % | +5.69 % | met |
-| wake | ≤ 1 us at slow | | 0.815 us | | met |
-| wake_peak (project) | ≤ 1.3 | 1.15 | 1.14 | 1.17 | met |
-| pm_stack_a, pm_stack_b | ≥ 45° | 59.7°, 78.5° | 66.3°, 84.1° | 54.1°, 73.3° | met |
-| pm_servo, pm_ref | ≥ 45° | 54.0°, 59.6° | 52.9°, 60.7° | 53.5°, 60.1° | met |
+| iip3_typ, iip3 (tones 20 MHz apart) | ≥ 0 dBm typ, ≥ -5 dBm | +0.74 dBm | -2.22 dBm | +0.46 dBm | met |
+| the same, stage alone at the IP's VB (recorded) | | +8.51 dBm | +4.37 dBm | +9.53 dBm | loss 6.6 to 9.1 dB |
+| iip3_high (stretch) | ≥ +10 dBm | +0.74 dBm | | | missed, gates nothing |
+| atest_r1, atest_ic_shift | ±10 %, ±1 % | -0.31 %, 0 % | -0.35 % | -0.20 % | met |
+| wake | ≤ 1 us at slow | | 0.826 us | | met |
+| wake_peak (project) | ≤ 1.3 | 1.14 | 1.12 | 1.17 | met |
+| pm_stack_a, pm_stack_b | ≥ 45° | 59.5°, 78.1° | 66.1°, 83.8° | 53.9°, 72.9° | met |
+| pm_servo, pm_ref | ≥ 45° | 54.5°, 53.8° | 53.3°, 55.5° | 54.0°, 54.3° | met |
 | start_stack_a, start_stack_b, start_servo | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
-| idd | ≤ 0.9 mA at typ | 0.821 mA | | | met |
+| idd | ≤ 0.9 mA at typ | 0.805 mA | | | met |
 | ipd | ≤ 1 uA at fast | | | 0.037 uA | met |
-| iip3_drift (project) | ≤ -80 dBc | -86.2 dBc | -80.8 dBc | -90.7 dBc | met |
-| seq_hold, seq_atest, seq_start (project) | 1 uA, 1 mV, 0.98 to 1.02 | | 4.3 nA, 125 uV, 1.000 | 29.3 nA, 151 uV, 1.000 | met |
+| iip3_drift (project) | ≤ -80 dBc | -109.1 dBc | -95.3 dBc | -83.9 dBc | met |
+| seq_hold, seq_atest, seq_start (project) | 1 uA, 1 mV, 0.98 to 1.02 | | 4.2 nA, 125 uV, 1.000 | 29.3 nA, 151 uV, 1.000 | met |
+| modes_pd_settle, modes_tm, modes_vdd (project) | ≤ 1 us, ±2 %, ±2 % | | 0.62 us, 0.0000 %, +0.12 % | 0.66 us, 0.0001 %, +0.08 % | met |
 | logic_bench, logic_reset (Icarus, RTL and mapped netlist) | 0 | 0 failures, 0 unknown | | | met |
 | flow_slack_slow, flow_slack_fast, flow_violations | ≥ 0 ns, 0 | +0.190 ns, +0.081 ns, 0 | | | met |
-| model_null (model against transistors) | ≤ 2 pp | 0.77 pp | 0.87 pp | 0.59 pp | met |
-| model_iip3_flat (stretch) | ≤ 3 dB | 6.68 dB | | | missed, gates nothing |
+| model_null (model against transistors) | ≤ 2 pp | 0.86 pp | 0.97 pp | 0.68 pp | met |
+| model_iip3_flat (stretch) | ≤ 3 dB | 6.38 dB | | | missed, gates nothing |
 
-The mismatch split, injection runs, crossings, wake attempts, IIP3 against tone spacing, the base
-network attempts, the model's sweeps and the layout are recorded in doc/results.rst. Only SIGNOFF
-PASS is signed off. What is not met stands in signoff/pending, which CI prints: the stretch rows,
-IIP3 with the tones 5 MHz apart or closer, three crossing cases, and CI's time (36 minutes against
-an aim of 30).
+With the tones 2 MHz apart, the close spacing of a receiver's intermodulation test, the IP reads
+-7.60 dBm at typ and -10.08 dBm at slow against +8.75 and +4.78 dBm for the stage alone (signoff
+sim runs recorded in doc/results.rst): the servo follows the beat and costs 15 to 16 dB there. Its
+slow mode after the wake-up and a stiff VB feed are not built. Two slow modes were built and
+measured and are not kept (doc/failures.rst), and CI judges the locked IIP3 rows at 20 MHz, because
+one 2 MHz run with the stage alone takes about 30 CPU-minutes a corner.
+
+The mismatch split, injection runs, crossings, wake attempts, IIP3 against tone spacing and beside
+the stage alone, VB's impedance, the base network attempts, the model's sweeps and the layout are
+recorded in doc/results.rst. Only SIGNOFF PASS is signed off. What is not met or not built stands in
+signoff/pending, which CI prints: the stretch rows, the servo's slow mode and stiff feed, IIP3 at
+2 MHz, and the crossing cases (wake peak at two crossings, iip3 at 2 MHz at two).
 
 ## Running it
 
