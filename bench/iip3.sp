@@ -6,8 +6,8 @@ amebias iip3: two tones at 2.40 GHz and 2.40 GHz plus the spacing, -30 dBm each 
 * bench runs isothermal at the ambient. The junctions rise by under 2 K at the bias point.
 .param bias_selft=0 stage_selft=0
 
-* Nodes inside the IP named here: the top-level net vb, the servo's OUT and N1 for the balanced
-* start, and the stage's base for its tone amplitude. No other inner node is referenced.
+* Nodes inside the IP named here: the top-level net vb and the stage's base for its tone amplitude.
+* No other inner node is referenced.
 
 * SUPPLIES AND CONTROL
 VDDB vdd 0 {vdd}
@@ -40,8 +40,8 @@ VBA vba 0 dc {vb_alone} pwl(0 {vb_alone} 15n {vb_alone} 15.1n {vb_alone + vb_ste
 * opens. Until the balanced start is computed, the stage alone runs its tones at probe_spacing.
 * Steps of 7.5 ps keep the numerical floor at -104 dBc or lower at typ and slow, 35 dB under the stage
 * alone's IM3; at 9 ps it rises to -95 dBc at typ, and at 10 ps to -78 dBc.
-* The present servo follows the beat and settles from the balanced start over about 200 ns, so the
-* window opens at 250 ns; a servo that does not follow the beat would start settled.
+* The present servo follows the beat and takes up the tones' rectified current over about 200 ns,
+* so the window opens at 250 ns.
 .param spacing=20e6 settle=250n tmax=7.5p
 .param alone_spacing={spacing} probe_spacing=100e6
 .csparam spacing_hz={spacing}
@@ -56,12 +56,6 @@ XTONEA rfina two_tone spacing={alone_spacing}
 * IC FOR DRIFT
 BIC icm 0 v=i(vic)
 XLP icm icf lowpass2
-
-* BALANCED START
-* The servo's OUT and N1 are held at these values during the transient's operating point and released
-* at t = 0. Until the first transient they are the free operating point's own values.
-.param out_ic=1.7 n1_ic=0.95
-.ic v(xdut.xl.xservo.out)={out_ic} v(xdut.xl.xservo.n1)={n1_ic}
 
 * A 1 Tohm shunt at every node lets the operating point converge at -40 C around the extracted
 * core's floating dummy nets; it draws under 4 pA a node.
@@ -84,8 +78,6 @@ set last = $curplot
 setplot const
 let ic_ma = {$last}.i(vic) * 1e3
 let vb_op = {$last}.v(xdut.xl.vb)
-let out_op = {$last}.v(xdut.xl.xservo.out)
-let n1_op = {$last}.v(xdut.xl.xservo.n1)
 echo "ic_ma = $&ic_ma"
 
 * RECTIFIED CURRENT
@@ -96,8 +88,6 @@ echo "ic_ma = $&ic_ma"
 alterparam vb_alone = $&vb_op
 alterparam vb_step = 1m
 alterparam alone_spacing = $&probe_hz
-alterparam out_ic = $&out_op
-alterparam n1_ic = $&n1_op
 reset
 save i(vica)
 tran 10p 30n 0 5p
@@ -115,19 +105,16 @@ let rect_pct = 100 * (ic_tones / ic_alone - 1)
 echo "rect_pct = $&rect_pct"
 
 * BALANCED START
-* A slow servo would take microseconds to take up the rectified current. VB is lowered by the shift
-* over the stage's slope, and OUT with it through the follower, so that the mean IC under the tones
-* is the operating point's. N1 keeps its value, so the Miller capacitance's charge moves with OUT as
-* it does in the settled loop.
+* The stage alone's VB is lowered by the shift over the stage's slope, so that its mean IC under the
+* tones is the operating point's, as the servo holds the IP's. The IP starts from its own operating
+* point: the present servo takes up the rectified current within the 250 ns before the window.
 let vb_shift = -(ic_tones - ic_alone) / slope
 let vb_balanced = vb_op + vb_shift
-let out_balanced = out_op + vb_shift
 let vb_shift_mv = vb_shift * 1e3
 echo "vb_shift_mv = $&vb_shift_mv"
 alterparam vb_alone = $&vb_balanced
 alterparam vb_step = 0
 alterparam alone_spacing = $&spacing_hz
-alterparam out_ic = $&out_balanced
 reset
 
 * TWO TONES

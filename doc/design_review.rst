@@ -237,11 +237,12 @@ runs in doc/results.rst, which name their core.
      - In a slow mode the loop would take up the tones' rectified current over microseconds, a
        drift of -64 to -78 dBc across windows at 1 to 5 MHz.
      - major
-     - The iip3 bench starts balanced: a 30 ns run of the stage alone gives the rectified
-       current and the slope under the tones, VB and the servo's OUT are lowered by their
-       ratio and held with .ic during the operating point. A scratch run with the servo frozen
-       read -104.8 dBc of drift at typ and 20 MHz. The present fast servo still needs the
-       250 ns settle, which the bench keeps.
+     - Partly. A 30 ns run of the stage alone gives the rectified current and the slope under
+       the tones, and the stage alone runs at the VB that cancels it. Holding the servo's OUT
+       and N1 there with .ic as well (a scratch run with the servo frozen then read -104.8 dBc
+       of drift at typ and 20 MHz) found no operating point at slow_bcs, so the IP now starts
+       from its own operating point and the window opens at 250 ns, after the present fast
+       servo has taken up the rectified current. A slow servo needs the held start back.
      - iip3 prints ic_drift_pct, vb_shift_mv and drift_sideband_dbc; row iip3_drift at every
        corner; make iip3-spacing at 1, 2, 5 and 20 MHz
    * - 29
