@@ -1044,6 +1044,16 @@ by hand with ``--t0 250e-9`` on the typ run, which had started before the post's
      - -102.3
 
 The servo costs 6.6 to 9.1 dB at 20 MHz and 15 to 16 dB at 2 MHz, as before the repaired I2 copy.
+
+At slow_bcs the two-tone run's operating point, with the servo's OUT and N1 held by ``.ic`` at the
+balanced start, did not converge (make crossings below). The held start only shortens the present
+servo's settling, which the 250 ns before the window covers, so the IP now starts from its own
+operating point and only the stage alone runs at the balanced VB (commit ad86fb2). ``signoff sim
+signoff/amebias.toml iip3 --corner typ,slow,fast --samples 0`` on that deck reads +0.87, -2.20 and
++0.57 dBm beside +8.51, +4.37 and +9.54 dBm for the stage alone, drift sidebands of -87.4, -81.5 and
+-88.7 dBc, and ``bench/crossings.toml`` at slow_bcs reads -4.04 dBm beside +5.99 dBm with -101.7 dBc.
+The drift row's margin at slow is 1.5 dB, against 15 dB with the held start: a slow servo will need
+the held start back, with an operating point that converges at every crossing.
 The 1 and 5 MHz spacings were not rerun on this bench; the former bench read -6.79 and -9.66 dBm
 at 5 MHz at typ and slow (IIP3 against tone spacing above).
 
