@@ -867,19 +867,19 @@ typ --samples 0`` on commit 020296b (extracted core, schematic elsewhere):
 
    * - Figure
      - typ
-     - Row
+     - Against the 50 ohm aimed at
    * - zvb_1mhz_ohm
      - 75.7
-     - vb_z_1mhz, 50 ohm at most, missed
+     - missed
    * - zvb_20mhz_ohm
      - 353
-     - vb_z_20mhz, 50 ohm at most, missed
+     - missed
    * - zvb_2g4_ohm
      - 13.6
-     - vb_z_2g4, 50 ohm at most, met
+     - met
    * - zvb_4g8_ohm
      - 7.0
-     - vb_z_4g8, 50 ohm at most, met
+     - met
    * - zvb_beat_max_ohm (0.5 to 20 MHz)
      - 482, at 6.3 MHz
      -
