@@ -610,3 +610,87 @@ the fast phase (IC swinging between 0 and 23 mA). With the 90 uA set the fast ph
 peaks at 12.1 mA, twelve times its final value, for about 5 ns 0.37 us after PD falls, while MPS
 charges VB. The feed meets neither the 50 ohm from 0.5 to 20 MHz nor the wake peak, and is not
 fixed in this design.
+
+Wake peak at the slow crossings: the hand-over to QC
+----------------------------------------------------
+
+At slow_bcs the wake bench read a peak of 3.79 times the final IC. Nodes saved in a copy of that
+run (schematic servo, extracted core) show the cause. During the start-up pulse MSO and MSW carry
+MNC's 5 uA from OUT, so M6 carries only half of MPL's current and OUT sits a VBE below the level at
+which QC conducts. When PRE falls the switches open within about 2 ns, MNC discharges E2 and N1
+together, M6 turns off and OUT rises at about 100 V/us. QF then charges CVB faster than MNCAS can
+feed VC, VC falls under E2, and QC conducts in reverse and drags E2 down by a further 0.3 V, so OUT
+runs to 1.82 V (1.68 V final) and VB to 0.91 V before the Miller loop closes. IBIAS is still near
+zero at that point.
+
+CPO, 38 fF of cap_cmim from OUT to PRE, now slows the hand-over. OUT rising lifts PRE, which keeps
+the switches conducting, so PRE falls only as fast as MR can discharge CPO and QC takes E2 over
+without the run-away. In scratch wake runs at slow_bcs, CPO at 4 um and 6 um square peaked at 1.16
+and 1.24, and 8 um at 1.55, because the slower PRE leaves the switches half on when IBIAS arrives. The results of the
+change, from signoff sim on the schematic servo and the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - slow_high
+     - fast_low
+     - slow_bcs
+     - fast_wcs
+   * - wake.peak_ratio
+     - 1.08
+     - 1.12
+     - 1.14
+     - 1.17
+     - 1.11
+     - 1.06
+     - 1.09
+   * - wake.settle_us
+     - 0.722
+     - 0.825
+     - 0.742
+     - 0.854
+     - 0.759
+     - 0.677
+     - 0.884
+   * - stab.pm_servo_deg
+     - 53.2
+     - 51.9
+     - 52.8
+     - 51.1
+     -
+     - 48.4
+     -
+   * - modes.pd_peak_ratio
+     -
+     -
+     -
+     - 1.19
+     - 1.13
+     - 1.11
+     - 1.09
+
+The servo's margin was 53.3 to 54.5 degrees at typ, slow and fast before, and 52.6 and 50.0 degrees
+at slow_high and slow_bcs. At typ startup.servo_ratio reads 1.000, supply.idd_ma 0.805 and
+null.bias_error_pct +1.21 %, as before.
+
+Wake peak: separate collector supply for QC
+-------------------------------------------
+
+With QC's collector on its own cascode (1 um by 0.5 um from GC), so that the collapse of VC could
+no longer reach E2, the scratch wake run at slow_bcs read a peak of 2.25. With its own PMOS
+follower and bias for that cascode as well it read 2.19, and MPG four times wider read 2.42. VC
+recovers in each case, but MNC still pulls E2 and N1 down once the switches open, so M6 still
+turns off and OUT still rises at MPL's full current. None was kept.
+
+Wake peak: switch from OUT to E2 and diode in the preset path
+-------------------------------------------------------------
+
+An NMOS from OUT to E2 on PRE (4 um by 0.5 um), meant to feed MNC until QC conducts, opened
+within a few nanoseconds of MSW, and the scratch run at slow_bcs read 5.00. A diode-connected
+npn13G2 in series with MSO, meant to hold OUT a VBE above N1 during the pulse, read 7.15 (Nx = 1)
+and 5.31 (Nx = 8), because OUT could no longer pull N1 and E2 to 0 V in power-down and they rested
+at 1.24 V. A 38 fF capacitor from GC to OUT read 5.08. All were reverted.
