@@ -1456,9 +1456,13 @@ copy) ran every bench below at the four crossings; the iip3 runs at 2 MHz follow
      - 7.8
      - 6.4
 
-Every figure with a limit is met but the wake peak. The servo's start-up still lets IC reach 1.39
-and 3.79 times its final value at slow_high and slow_bcs (1.40 and 3.60 after the PD pulse of the
-modes bench), for about 10 ns, against the project row's 1.3 (signoff/pending). The stab bench now
+Every figure with a limit is met but the wake peak. The servo's start-up let IC reach 1.39 and 3.79
+times its final value at slow_high and slow_bcs (1.40 and 3.60 after the PD pulse of the modes
+bench), for about 10 ns, against the project row's 1.3. CPO, 38 fF from OUT to the preset node,
+now slows the hand-over to QC (doc/failures.rst): with it the wake bench reads 1.08, 1.12 and 1.14
+at typ, slow and fast and 1.17, 1.11, 1.06 and 1.09 at the four crossings, and the modes bench's
+PD pulse 1.11 at slow_bcs (signoff sim of commit 858a3f2, wake, modes and stab; the other benches
+of this table were not rerun with CPO). The stab bench now
 finds its operating point at slow_bcs. The ATEST reading is within 0.61 % of R1 at every
 crossing, where the former copy read up to +12.5 %. A 100 mV VDD step in 100 ns moves IC by
 19 to 26 % for a moment at every crossing, and it is back within 0.12 % 6 us later.
@@ -1498,7 +1502,11 @@ crossings (about 30 CPU-minutes each):
 At slow_bcs the operating point of the two-tone run, with the servo's OUT and N1 held by ``.ic`` at
 the balanced start, did not converge (time step too small), while the run's first operating point
 and the rectified-current run did. At fast_wcs the drift's sidebands read -77.8 dBc, over the
--80 dBc that iip3_drift holds at the locked corners. Both stand in signoff/pending (cross_iip3).
+-80 dBc that iip3_drift holds at the locked corners. Without the held start (commit ad86fb2, before
+CPO) ``signoff sim bench/crossings.toml iip3 --corner slow_bcs,fast_wcs --at spacing=2e6`` reads
+-10.98 dBm beside +5.55 dBm for the stage alone (loss 16.5 dB, drift -85.9 dBc) at slow_bcs and
+-6.59 dBm beside +7.38 dBm (loss 14.0 dB, drift -78.8 dBc) at fast_wcs. The drift at fast_wcs stands
+in signoff/pending (cross_iip3).
 
 
 Model against transistors
