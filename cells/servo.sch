@@ -325,15 +325,6 @@ N 3020 1400 3080 1400 {lab=VSS}
 C {devices/lab_pin.sym} 3080 1400 0 1 {name=l112b sig_type=std_logic lab=VSS}
 T {holds MR off in power-down, so
 the preset's pull-up draws nothing} 2960 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 1700 0 0 {name=CPO model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-N 2400 1670 2400 1630 {lab=OUT}
-C {devices/lab_pin.sym} 2400 1630 0 0 {name=l242 sig_type=std_logic lab=OUT}
-N 2400 1730 2400 1770 {lab=PRE}
-C {devices/lab_pin.sym} 2400 1770 0 0 {name=l243 sig_type=std_logic lab=PRE}
-T {38 fF: OUT rising lifts PRE, so the
-switches let go only as fast as QC
-takes E2 over. 4 and 6 um squares
-peak higher at slow_bcs} 2360 1790 0 0 0.2 0.2 {}
 T {FOLLOWER} 3500 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -400 0 0 {name=MNCAS l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3620 -430 3620 -470 {lab=VDD}

@@ -268,11 +268,10 @@ runs in doc/results.rst, which name their core.
      - Crossing misses at slow_bcs: IC peaks at 3.97 times final at wake-up, and stab finds no
        operating point.
      - major
-     - stab converges at slow_bcs with the repaired reference. CPO (38 fF from OUT to the preset
-       node) slows the servo's hand-over to QC at the end of its start-up pulse, so OUT no longer
-       runs ahead: the peak reads 1.06 to 1.17 at the locked corners and the four crossings.
-     - make crossings; wake and modes at the crossings (doc/results.rst); pm_servo at slow_bcs
-       48.4 degrees
+     - stab converges at slow_bcs with the repaired reference. The wake peak at slow_high and
+       slow_bcs (1.39 and 3.79) is not fixed: a mend that slowed the servo's hand-over to QC (CPO)
+       met the peak everywhere but lost the operating points at slow (doc/failures.rst).
+     - make crossings (doc/results.rst)
    * - 33
      - Slow mode by a switched Miller capacitor: a mismatch draw between M6 and its replica
        (6.5 by 2 um each, sigma of their difference about 2.7 mV, with MPL against MPLR about

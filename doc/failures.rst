@@ -694,3 +694,14 @@ within a few nanoseconds of MSW, and the scratch run at slow_bcs read 5.00. A di
 npn13G2 in series with MSO, meant to hold OUT a VBE above N1 during the pulse, read 7.15 (Nx = 1)
 and 5.31 (Nx = 8), because OUT could no longer pull N1 and E2 to 0 V in power-down and they rested
 at 1.24 V. A 38 fF capacitor from GC to OUT read 5.08. All were reverted.
+
+Wake peak mend: no operating point at slow
+------------------------------------------
+
+With CPO in the servo, the whole sign-off run on a clean clone (commit c5cee45) found no operating
+point at slow in the startup bench's started state and in the iip3 bench (transient operating
+point, time step too small), although the wake, modes and stab benches had run at every corner.
+Both benches start from an operating point with every supply up, where CPO couples OUT and the
+preset node that the start-up switches hang on. CPO was taken out again, so the wake peak at the
+crossings slow_high and slow_bcs stands as before (signoff/pending); a mend must also hold the
+operating points at slow.

@@ -1458,11 +1458,10 @@ copy) ran every bench below at the four crossings; the iip3 runs at 2 MHz follow
 
 Every figure with a limit is met but the wake peak. The servo's start-up let IC reach 1.39 and 3.79
 times its final value at slow_high and slow_bcs (1.40 and 3.60 after the PD pulse of the modes
-bench), for about 10 ns, against the project row's 1.3. CPO, 38 fF from OUT to the preset node,
-now slows the hand-over to QC (doc/failures.rst): with it the wake bench reads 1.08, 1.12 and 1.14
-at typ, slow and fast and 1.17, 1.11, 1.06 and 1.09 at the four crossings, and the modes bench's
-PD pulse 1.11 at slow_bcs (signoff sim of commit 858a3f2, wake, modes and stab; the other benches
-of this table were not rerun with CPO). The stab bench now
+bench), for about 10 ns, against the project row's 1.3 (signoff/pending). A mend, CPO (38 fF from
+OUT to the preset node), read 1.06 to 1.17 at every corner and crossing in the wake bench, but the
+whole sign-off run then found no operating point at slow in the startup and iip3 benches, so it was
+taken out (doc/failures.rst). The stab bench now
 finds its operating point at slow_bcs. The ATEST reading is within 0.61 % of R1 at every
 crossing, where the former copy read up to +12.5 %. A 100 mV VDD step in 100 ns moves IC by
 19 to 26 % for a moment at every crossing, and it is back within 0.12 % 6 us later.

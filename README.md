@@ -66,7 +66,8 @@ The mismatch split, injection runs, crossings, wake attempts, IIP3 against tone 
 the stage alone, VB's impedance, the base network attempts, the model's sweeps and the layout are
 recorded in doc/results.rst. Only SIGNOFF PASS is signed off. What is not met or not built stands in
 signoff/pending, which CI prints: the stretch rows, the servo's slow mode and stiff feed, IIP3 at
-2 MHz, and the drift of the iip3 run at 2 MHz at one crossing.
+2 MHz, and two crossing cases (the wake peak at two crossings, the drift of the iip3 run at 2 MHz at
+one).
 
 ## Running it
 

@@ -119,6 +119,8 @@ bench, so it is used for trends only.
   and crossing; IC is back within 0.12 % 6 us later (modes bench).
 - The replica's self-heating adds 0.67 to 0.93 pp of bias error with every bias junction's heating
   counted (make heat, extracted core, before the repaired I2 copy).
+- At the crossings slow_high and slow_bcs IC peaks at 1.39 and 3.79 times its final value for some
+  10 ns at wake-up (make crossings, doc/results.rst).
 - At the crossing fast_wcs the drift of IC puts sidebands at -78.8 dBc on the IM3 bins with the
   tones 2 MHz apart, over the -80 dBc held at the locked corners (make crossings, doc/results.rst).
 - The model's IIP3 is far above the transistors' and moves by up to 6.4 dB over temperature at typ,
