@@ -29,15 +29,15 @@ bench simulates its extraction; the stage and the other blocks are schematic. `s
 signoff/core.toml` passes DRC, LVS, its own row and its layout fault on the drawn core. The
 figures below are from `bash .ci/run` on a clean clone of this design (extracted core), which ended
 SIGNOFF PASS on both configurations with every binding and project row met and the two stretch
-rows missed, in 23.5 minutes and 102 CPU-minutes; the typ, slow and fast split is that run's.
+rows missed, in 16 minutes and 90 CPU-minutes (commit 0a80491); the typ, slow and fast split is that run's.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
 | bias_error | ±10 % | +1.21 % | +1.25 % | +0.95 % | met |
 | bias_error_mc, 30 samples at typ | ±20 % | -10.46 to +9.47 % (sigma 5.74 %) | | | met |
 | npn_vce | ≤ 1.5 V | 1.18 V | 1.07 V | 1.30 V | met |
-| iip3_typ, iip3 (tones 20 MHz apart) | ≥ 0 dBm typ, ≥ -5 dBm | +0.74 dBm | -2.22 dBm | +0.46 dBm | met |
-| the same, stage alone at the IP's VB (recorded) | | +8.51 dBm | +4.37 dBm | +9.53 dBm | loss 6.6 to 9.1 dB |
+| iip3_typ, iip3 (tones 20 MHz apart) | ≥ 0 dBm typ, ≥ -5 dBm | +0.87 dBm | -2.20 dBm | +0.57 dBm | met |
+| the same, stage alone at the IP's VB (recorded) | | +8.51 dBm | +4.37 dBm | +9.54 dBm | loss 6.6 to 9.0 dB |
 | iip3_high (stretch) | ≥ +10 dBm | +0.74 dBm | | | missed, gates nothing |
 | atest_r1, atest_ic_shift | ±10 %, ±1 % | -0.31 %, 0 % | -0.35 % | -0.20 % | met |
 | wake | ≤ 1 us at slow | | 0.826 us | | met |
@@ -47,7 +47,7 @@ rows missed, in 23.5 minutes and 102 CPU-minutes; the typ, slow and fast split i
 | start_stack_a, start_stack_b, start_servo | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | idd | ≤ 0.9 mA at typ | 0.805 mA | | | met |
 | ipd | ≤ 1 uA at fast | | | 0.037 uA | met |
-| iip3_drift (project) | ≤ -80 dBc | -109.1 dBc | -95.3 dBc | -83.9 dBc | met |
+| iip3_drift (project) | ≤ -80 dBc | -87.4 dBc | -81.5 dBc | -88.7 dBc | met |
 | seq_hold, seq_atest, seq_start (project) | 1 uA, 1 mV, 0.98 to 1.02 | | 4.2 nA, 125 uV, 1.000 | 29.3 nA, 151 uV, 1.000 | met |
 | modes_pd_settle, modes_tm, modes_vdd (project) | ≤ 1 us, ±2 %, ±2 % | | 0.62 us, 0.0000 %, +0.12 % | 0.66 us, 0.0001 %, +0.08 % | met |
 | logic_bench, logic_reset (Icarus, RTL and mapped netlist) | 0 | 0 failures, 0 unknown | | | met |
