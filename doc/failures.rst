@@ -594,6 +594,41 @@ the fast loop at 56.9, 55.6 and 56.3 degrees (3.75, 4.09 and 3.52 MHz) and the s
 68.4 and 60.3 degrees (21.6, 23.3 and 21.3 kHz), with a slow loop gain of 0.019, 0.021 and 0.018
 at 1 MHz, so the loops themselves are sound and the change alone fails.
 
+Servo slow mode, third attempt: a lag network behind the integrator
+--------------------------------------------------------------------
+
+A lag placed after the amplifier's integrator cannot freeze an error into the bias, because the
+integrator takes up whatever the lag's state holds. The third attempt therefore kept the amplifier
+and fed QF through a capacitive divider driven from E2: MSL (NMOS, 1 by 0.5 um) joined E2 to Q while
+the servo was fast, Cf (3 um square cap_cmim, about 20 fF with the parasitics) and a pair of
+diode-connected PMOS as a pseudo-resistor joined them in slow mode, and CB (66 um square, 6.5 pF)
+hung on Q through RZ (60 k of rppd), which MSZ shorted in slow mode. A PMOS follower MF1 (10 uA)
+from Q drove QF's base, so that no base current flows through the divider. The timer charged 3 pF
+with 0.6 uA against 10 uA into 20 k of rsil, whose sheet and temperature coefficient cancel the
+cap_cmim corners at typ, slow and fast, through a PMOS comparator, a second stage and a
+current-limited fall of MSL's gate. It was not kept: its netlist was written by hand for the runs
+below and is not in the tree. The figures come from signoff sim runs at typ (slow where named) of
+that netlist with the extracted core, the loop forced to either speed through the timer capacitor.
+
+- The stab bench read 47.2 degrees at 3.57 MHz in fast mode with CC at 26 um, and 50.5 degrees at
+  3.19 MHz (50.3 degrees at 3.51 MHz at slow) with CC at 28 um. The loads on E2 and the extra
+  follower cost about 6 degrees against the present servo.
+- In slow mode it read 88.2 degrees at 27.6 kHz and a loop gain of 0.027 at 1 MHz with Cf at 4 um
+  and CB at 58 um. Cf's parasitics (the pseudo-resistor's gates and wells) set a third of the
+  division. With RZ left in series with CB the gain at 1 MHz was 0.056.
+- The timer's gate fell through MSL's threshold about 1.3 us after PD.
+- The wake bench never settled. The fast phase became a relaxation oscillation, with IC swinging
+  between 0 and 10 to 18 mA every 0.2 to 0.4 us, and the change to slow mode then froze whatever
+  IC held. The start-up preset (MSW, MSO and PRE) assumes VB = OUT - VBE. With MF1 in the chain VB
+  sits about 0.55 V under OUT, so VB stays high while the preset holds OUT at M6's VGS, and every
+  overshoot that saturates the pair fires the preset again. Pulling MF1's source low during the
+  preset did not stop it. The same netlist with QF's base back on OUT settled in 1.45 us with a
+  peak of 2.2.
+
+The lag itself and the timer worked in these runs. A fourth design must first give the start-up
+preset a VB that is low by construction (for example a preset that acts on Q and CB, not on OUT),
+and win back the fast loop's phase margin.
+
 Stiff base feed: super follower
 -------------------------------
 
