@@ -604,9 +604,10 @@ the servo was fast, Cf (3 um square cap_cmim, about 20 fF with the parasitics) a
 diode-connected PMOS as a pseudo-resistor joined them in slow mode, and CB (66 um square, 6.5 pF)
 hung on Q through RZ (60 k of rppd), which MSZ shorted in slow mode. A PMOS follower MF1 (10 uA)
 from Q drove QF's base, so that no base current flows through the divider. The timer charged 3 pF
-with 0.6 uA against 10 uA into 20 k of rsil, whose sheet and temperature coefficient cancel the
-cap_cmim corners at typ, slow and fast, through a PMOS comparator, a second stage and a
-current-limited fall of MSL's gate. It was not kept: its netlist was written by hand for the runs
+with 0.6 uA against 10 uA into 20 k of rsil, through a PMOS comparator, a second stage and a
+current-limited fall of MSL's gate. By the kit's corner values, rsil's sheet and temperature
+coefficient cancel the cap_cmim corners within 10 % at typ, slow and fast, but the timer was run at typ
+only. It was not kept: its netlist was written by hand for the runs
 below and is not in the tree. The figures come from signoff sim runs at typ (slow where named) of
 that netlist with the extracted core, the loop forced to either speed through the timer capacitor.
 
@@ -625,7 +626,8 @@ that netlist with the extracted core, the loop forced to either speed through th
   preset did not stop it. The same netlist with QF's base back on OUT settled in 1.45 us with a
   peak of 2.2.
 
-The lag itself and the timer worked in these runs. A fourth design must first give the start-up
+The slow loop and the timer behaved as sized in these runs at typ, though the division was still
+too small. A fourth design must first give the start-up
 preset a VB that is low by construction (for example a preset that acts on Q and CB, not on OUT),
 and win back the fast loop's phase margin.
 
