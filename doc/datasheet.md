@@ -64,11 +64,11 @@ with VRX at 1.2 V plus or minus 10 %).
 | Bias error against the gm3 null | four crossings (make crossings) | +0.48 | | +2.02 | % | null |
 | Bias error, mismatch | 30 fixed seeds at typ | -10.46 | +1.54 (mean) | +9.47 | % | null, sigma 5.74 % |
 | Largest npn13G2 VCE | three corners | | 1.18 | 1.30 | V | null |
-| Two-tone IIP3, tones 20 MHz apart | 2.40 GHz, -30 dBm a tone from 50 ohm | -2.22 | +0.74 | | dBm | iip3 |
+| Two-tone IIP3, tones 20 MHz apart | 2.40 GHz, -30 dBm a tone from 50 ohm | -2.20 | +0.87 | | dBm | iip3 |
 | The same, stage alone at the IP's VB | | +4.37 | +8.51 | | dBm | iip3 |
 | Two-tone IIP3, tones 2 MHz apart | typ and slow | -10.08 | -7.60 | | dBm | iip3, spacing 2 MHz |
 | The same, stage alone at the IP's VB | typ and slow | +4.78 | +8.75 | | dBm | iip3, spacing 2 MHz |
-| IM3 sideband from IC drift | IIP3 window, 20 MHz | | -109.1 | -83.9 | dBc | iip3 |
+| IM3 sideband from IC drift | IIP3 window, 20 MHz | | -87.4 | -81.5 | dBc | iip3 |
 | Impedance of VB, 1 MHz and 20 MHz | three corners, no tones | 56.7, 294 | 81.1, 360 | 101, 419 | ohm | vbz |
 | Impedance of VB, 2.4 and 4.8 GHz | three corners, no tones | 12.6, 6.4 | 13.6, 7.0 | 15.0, 7.8 | ohm | vbz |
 | ATEST reading of R1 | TM high, 10 Mohm and 10 pF | -0.35 | -0.31 | -0.20 | % of R1 | atest |
