@@ -196,12 +196,13 @@ runs in doc/results.rst, which name their core.
        the design's IC, reads +9.04 and +8.75 dBm at typ with the tones 2 and 20 MHz apart; the
        IP reads -7.63 and +0.78 dBm, because the servo follows the beat (VB/VE 7.3 at 2 MHz).
      - critical
-     - Not fixed. Two slow modes were built and measured and neither is kept (rows 33 to 37 and
+     - Not fixed. Four slow modes were built and measured and none is kept (rows 33 to 39 and
        doc/failures.rst): a switched 202 pF Miller capacitor precharged from a replica of M6
        stepped IC by +0.16, +5.1 and -5.0 % at the change at typ, slow and fast; a lag network in
-       the sense path froze an error that the loop can only remove in milliseconds. A lag
-       network in the forward path, behind a buffer stiff enough to drive it, is the arrangement
-       left to build.
+       the sense path froze an error that the loop can only remove in milliseconds; a lag behind
+       the integrator with a PMOS follower never settled in the fast phase. The fourth, the same
+       lag with a follower amplifier around a replica of QF, worked in every transient bench, but
+       its operating points at slow do not converge (row 38).
      - iip3 with the stage alone beside it (iip3_alone_dbm, iip3_loss_db) at every corner;
        make iip3-spacing at 1, 2, 5 and 20 MHz; figures in doc/results.rst
    * - 24
@@ -243,6 +244,9 @@ runs in doc/results.rst, which name their core.
        of drift at typ and 20 MHz) found no operating point at slow_bcs, so the IP now starts
        from its own operating point and the window opens at 250 ns, after the present fast
        servo has taken up the rectified current. A slow servo needs the held start back.
+       The fourth slow mode's iip3 bench (branch servo4) balanced its loop by a current equal to
+       the rectified shift into the tied emitters during the operating point only: drift -86.1
+       dBc at 20 MHz and -90.0 dBc at 2 MHz at typ.
      - iip3 prints ic_drift_pct, vb_shift_mv and drift_sideband_dbc; row iip3_drift at every
        corner; make iip3-spacing at 1, 2, 5 and 20 MHz
    * - 29
@@ -307,3 +311,65 @@ runs in doc/results.rst, which name their core.
      - major
      - Not kept (row 33).
      - supply bench at typ
+   * - 38
+     - The fourth slow mode's only DC path to Q is its pseudo-resistor pair, which carries 25 fA
+       with 0.3 V across it at slow (20 pA at typ, 1.2 nA at fast), under the benches' 1 Tohm
+       shunt on every node. The stab, startup, vbz and iip3 benches found no operating point at
+       slow, and so did the stab bench with the timer removed when the pair and the dummy MDM were
+       both in.
+     - critical
+     - The attempt is not kept. A DC path to Q that outweighs any node shunt at -40 C and keeps the
+       lag's zero under the slow crossover at 85 C, and a timer whose DC state needs no
+       comparator gain, come first in the next design.
+     - stab, startup and iip3 at slow on the fourth design (doc/failures.rst)
+   * - 39
+     - With QF's base off OUT, QC, CC and M6 ring near 250 MHz in slow mode, with E2 no longer
+       damped by CB: a 0.1 mA pulse on VB grew into 79 mV at OUT, and the iip3 bench read a floor
+       of -49 dBc, sidebands 250 MHz from the tones.
+     - major
+     - 5 kohm and 1 pF from E2 to VSS damp it in the fourth design (fast-loop margin 50.4 against
+       50.5 degrees at typ); 0.1 pF on OUT also did, but raised the wake peak at slow to 1.67.
+     - iip3 at typ, floor_dbc: -49 dBc without the damper, -120 dBc with it
+   * - 40
+     - Review of the fourth slow mode's schematic: the timer's filters (RIBT with CIBT, RNBT with
+       CNBT) charge from IBP and NB at every wake-up. 10 uA holds only 0.98 V across RIBT against
+       the 1.29 V that IBPT must fall at slow, so every copy on IBP and NB sits near zero for 30 to
+       80 ns and then rises with 0.1 us.
+     - major
+     - Not kept (row 38). The timer's filters must hang on copies of their own.
+     - reading; wake on the fourth design
+   * - 41
+     - Review: VB is not stiff in the fourth design. The follower amplifier holds QR's emitter, not
+       VB, so VB sees QF's own 250 to 370 ohm from -40 to 85 C, about 6 % of Ree through the base
+       at the beat.
+     - major
+     - Not kept. The fourth design's iip3 at typ lost 5.76 and 5.92 dB to the stage alone at 20
+       and 2 MHz spacing with the servo slow, which points at the feed: the stiff base feed is the
+       next lever.
+     - iip3 with the stage alone beside it; vbz
+   * - 42
+     - Review: the timer's R·C does not track across the crossings. rsil (plus and minus 14 %,
+       +3100 ppm/K) against cap_cmim (plus and minus 10 %) gives 0.61 at slow_bcs and 1.48 at
+       fast_wcs, a 0.35 us spread in the charge phase alone, and MTC (1 by 8 um) does not match
+       MTR (4 by 2 um).
+     - major
+     - Open. Timing the change from an event of the wake-up (the preset's release, or the servo
+       having settled) is the fix asked; wake at the four crossings must cover it.
+     - wake at every crossing, when a slow mode lands
+   * - 43
+     - Review: the benches' 1 Tohm shunt on every node, not the pseudo-resistor pair, sets Q in slow
+       mode: at -40 C it draws about 110 times the pair's current, and at typ and fast it moves E2
+       and OUT away from the state that the wake transient reaches. The stab bench has no break in
+       the follower amplifier's loop.
+     - major
+     - Part of row 38. Shunts only where the extracted core needs them, and a break in every new
+       loop in the stab bench, come with the next slow mode.
+     - stab and iip3 at every corner
+   * - 44
+     - Review: the timer is neither latched nor switched off. A PD pulse of about 10 ns leaves CT
+       over RT, so the servo turns slow again during the wake-up; in slow mode the timer keeps
+       15 uA and the new parts add about 56 uA, for an idd near 0.86 mA at typ.
+     - minor
+     - Not kept. A latch set by the comparator and reset by PD, the timer's currents cut once it
+       has fired, and the follower amplifier at 10 to 20 uA.
+     - modes (PD pulse) and supply, when a slow mode lands

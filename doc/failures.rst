@@ -631,6 +631,115 @@ too small. A fourth design must first give the start-up
 preset a VB that is low by construction (for example a preset that acts on Q and CB, not on OUT),
 and win back the fast loop's phase margin.
 
+Servo slow mode, fourth design: a lag behind the integrator with a follower amplifier
+--------------------------------------------------------------------------------------
+
+The fourth design keeps the third's lag (Cf against CB behind the integrator, a PMOS
+pseudo-resistor pair as its DC path, MSL shorting it while fast) and its R·C timer, and replaces the
+PMOS follower that fed QF's base with a follower amplifier: a PMOS-input pair (MA1, MA2, 40 uA)
+that drives QF's base and holds the emitter of QR, a replica of QF at a lower current, at Q. VB
+then sits a VT·ln ratio under Q, as it sat under E2 when QF's base was on OUT, so the start-up
+preset still leaves VB under its final value. The entries below record what the design met on the
+way, in order. Figures come from signoff sim runs of the servo netlist (hand-edited, then the
+schematic) with the extracted core.
+
+Follower amplifier closed around QF: ringing at 50 MHz
+......................................................
+
+With the amplifier sensing VB itself, VB's 4.5 pF and the amplifier's output pole sat close
+together and the wake bench at typ rang near 50 MHz after the preset (IC between 0 and 3.7 mA).
+A 0.15 pF COB at the amplifier's output settled it but left 43 to 48 degrees in the servo's fast
+loop. Sensing QR's emitter instead of VB takes VB out of the amplifier's loop.
+
+Follower amplifier with equal inputs: preset above the final VB
+...............................................................
+
+With VB = Q plus the amplifier's small offset, the preset (E2 held at N1) left VB 70 mV over its
+final value, and IC peaked at 3.9 to 5.0 times its final value at typ. A deliberate offset from
+unequal input devices (16 against 4 um) came out at 290 mV, in strong inversion. QR, a copy of QF
+at a lower current, gives the offset as a VT·ln ratio by construction: at 2.5 uA the peak read
+1.02 to 1.15 at typ and fast but 1.37 at slow, where E2 leaves the preset above its final value;
+at 1.25 uA it reads 1.08, 1.04 and 1.16 at typ, slow and fast.
+
+CB charged through MSL: a slow tail in the fast phase
+.....................................................
+
+CB first tracked Q through RZ with its current through MSL. While the wake moved E2, that
+current set a drop across MSL, and IC settled with the 0.4 us time constant of RZ and CB. CB now
+tracks E2 through its own switch MSR and a 5 kohm RZ, so MSL carries almost no current.
+
+Timer edges on the servo's bias lines
+.....................................
+
+When the comparator fired, IC jumped by 3 to 4.5 % for about 50 ns. The drains of the timer's
+current sources (MK2, MKBL, MGL), whose gates hung on IBP and NB, swing rail to rail, and their
+gate-drain capacitance kicked the lines that bias the servo's tail, its load and the follower sink.
+The timer's gates now hang on IBPT and NBT, behind 100 kohm and 1 pF, and the kick is gone.
+
+Channel charge of the switches: -0.3 to -1.3 % at the change
+............................................................
+
+With MSL and MSR at 0.5 by 0.5 um and a 0.5 us ramp on GSL, IC stepped by -0.3, -1.3 and -0.5 % at
+typ, slow and fast, because the switches leave electrons on Q and CB as they open. Doubling CB and
+Cf halved the step at slow but loaded E2 so that IC peaked at 2.95 times final at slow. A dummy
+MDM (0.42 um, source and drain on Q) whose gate GSLB rises as GSL falls takes the charge back.
+
+Ringing near 250 MHz in slow mode
+.................................
+
+With QF's base off OUT, a small current pulse on VB in slow mode started a growing oscillation
+near 250 MHz in QC, CC and M6 (79 mV at OUT, 0.2 mV at VB), which the iip3 bench saw as sidebands
+250 MHz from the tones: floor_dbc read -49 dBc and IIP3 +2.9 dBm at typ at 20 MHz spacing, against
++8.5 dBm for the stage alone. In fast mode RZ and CB damp E2 and the pulse dies away. Base
+resistors on QR, QC or QF did not stop it. 0.1 pF on OUT did, but cost 2.6 degrees of fast-loop
+margin and raised the wake peak at slow to 1.67; 5 kohm and 1 pF from E2 to VSS (RDE, CDE) damp
+it with no such cost.
+
+Fourth design: figures, and operating points at slow
+....................................................
+
+The design as it stands (commit abc0b19 on the branch servo4, schematic servo and extracted core):
+
+- wake, at typ, slow and fast: settle_us 0.817, 0.857 and 0.973; peak_ratio 1.08, 1.04 and 1.16;
+  the change (GSL at half the supply) at 1.20, 1.24 and 1.13 us after PD; ic_step_pct, IC over the
+  0.3 us from 0.2 us after the change against IC over the 0.1 us before GSL leaves the supply,
+  +0.23, +0.81 and +1.72 %. At slow and fast the fast phase is still settling when the ramp starts
+  (IC 0.7 and 1.8 % under its final value); IC after the change lies within 0.19 % of IC at 15 us
+  at every corner.
+- stab, with the speed forced through the timer capacitor, at typ and fast (QR at 2.5 uA): 50.4
+  and 49.5 degrees at 2.93 and 2.77 MHz fast; 78.5 and 77.8 degrees at 10.2 kHz slow, with a loop gain of 0.0098
+  and 0.0097 at 1 MHz. With 2.5 uA in QR and no damper: supply idd_ma 0.855 at typ, null
+  bias_error_pct +1.01 % at typ and +1.33 % at slow, modes and atest met at typ and slow, sequence
+  met at slow and fast.
+- iip3 at typ, with the loop balanced for the tones by a current into the tied emitters during the
+  operating point: +2.78 and +2.86 dBm with the tones 20 and 2 MHz apart, against +8.54 and
+  +8.78 dBm for the stage alone (losses of 5.76 and 5.92 dB), floor_dbc -120 and -112 dBc,
+  drift_sideband_dbc -86.1 and -90.0 dBc. Before the damper
+  (QR at 2.5 uA) it read +2.90 and +2.88 dBm at 20 and 2 MHz spacing, against +8.53 and
+  +8.76 dBm alone, with the 250 MHz ringing at -49 dBc. The present design reads +0.87 and
+  -7.60 dBm. The slow mode thus removes the dependence on spacing, and what remains at both
+  spacings is close to the cost that the plan's section on the base network gives for VB's own
+  impedance: the vbz bench read 361 and 303 ohm at 1 and 20 MHz at typ in slow mode (QR at
+  2.5 uA, no damper).
+- No operating point at slow. The stab, startup and vbz benches, which start from an operating
+  point, stopped at slow with "timestep too small" in the transient operating point, and so did
+  the iip3 bench with the servo forced fast. The transient benches (null, supply, atest, wake,
+  modes, sequence) ran at every corner. Removing parts one at a time did not isolate a cause: with
+  the timer taken out, the stab bench converged at slow with the pseudo-resistor pair alone or the
+  dummy MDM alone, and not with both. An operating point by transient with the supplies ramped
+  (optran) gave the fast-mode margins at slow once (50.1 degrees at 3.21 MHz), and never the
+  slow-mode one. In slow mode the only DC path to Q is the pseudo-resistor pair, which carries 20 pA
+  at typ, 1.2 nA at fast and 25 fA at slow with 0.3 V across it (an operating point of the pair
+  alone), so the benches' 1 Tohm shunt on every node outweighs it at -40 C; with the shunt at
+  1000 Tohm, or 10 Gohm added across the pair in the bench, the operating point at slow still did
+  not converge.
+
+The design is not kept: three rows that CI judges at slow (the loop margins, start-up and the
+IIP3) cannot be measured with it. The next step is an operating point that converges at slow by
+construction: a DC path to Q that outweighs the benches' shunt at -40 C and still leaves the lag's
+zero well under the slow crossover at 85 C, and a timer whose state at DC is defined without the
+comparator's gain.
+
 Stiff base feed: super follower
 -------------------------------
 
