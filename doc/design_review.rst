@@ -324,14 +324,16 @@ runs in doc/results.rst, which name their core.
      - stab, startup and iip3 at slow on the fourth design (doc/failures.rst)
    * - 39
      - With QF's base off OUT, QC, CC and M6 ring near 250 MHz in slow mode, with E2 no longer
-       damped by CB: a 0.1 mA pulse on VB grew into 79 mV at OUT, and the iip3 bench read a floor
+       damped by CB: a 0.4 ns pulse of 0.1 mA on VB grew into 79 mV at OUT, and the iip3 bench read a floor
        of -49 dBc, sidebands 250 MHz from the tones.
      - major
      - 5 kohm and 1 pF from E2 to VSS damp it in the fourth design (fast-loop margin 50.4 against
-       50.5 degrees at typ); 0.1 pF on OUT also did, but raised the wake peak at slow to 1.67.
+       50.5 degrees at typ), with QR at 1.25 uA to hold the wake peak at slow (1.04); 0.1 pF on
+       OUT also did, but raised the wake peak at slow to 1.67.
      - iip3 at typ, floor_dbc: -49 dBc without the damper, -120 dBc with it
    * - 40
-     - Review of the fourth slow mode's schematic: the timer's filters (RIBT with CIBT, RNBT with
+     - Rows 40 to 44 are one reviewer's reading of the fourth slow mode's schematic and benches,
+       with figures worked by hand, not runs. The timer's filters (RIBT with CIBT, RNBT with
        CNBT) charge from IBP and NB at every wake-up. 10 uA holds only 0.98 V across RIBT against
        the 1.29 V that IBPT must fall at slow, so every copy on IBP and NB sits near zero for 30 to
        80 ns and then rises with 0.1 us.

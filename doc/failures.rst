@@ -648,8 +648,9 @@ Follower amplifier closed around QF: ringing at 50 MHz
 
 With the amplifier sensing VB itself, VB's 4.5 pF and the amplifier's output pole sat close
 together and the wake bench at typ rang near 50 MHz after the preset (IC between 0 and 3.7 mA).
-A 0.15 pF COB at the amplifier's output settled it but left 43 to 48 degrees in the servo's fast
-loop. Sensing QR's emitter instead of VB takes VB out of the amplifier's loop.
+COB, 0.3 pF at the amplifier's output, settled it, with 43 degrees in the servo's fast loop at
+20 uA of tail and 52 degrees at 40 uA. Sensing QR's emitter instead of VB (next entry) also takes
+VB out of the amplifier's loop.
 
 Follower amplifier with equal inputs: preset above the final VB
 ...............................................................
@@ -657,9 +658,10 @@ Follower amplifier with equal inputs: preset above the final VB
 With VB = Q plus the amplifier's small offset, the preset (E2 held at N1) left VB 70 mV over its
 final value, and IC peaked at 3.9 to 5.0 times its final value at typ. A deliberate offset from
 unequal input devices (16 against 4 um) came out at 290 mV, in strong inversion. QR, a copy of QF
-at a lower current, gives the offset as a VT·ln ratio by construction: at 2.5 uA the peak read
-1.02 to 1.15 at typ and fast but 1.37 at slow, where E2 leaves the preset above its final value;
-at 1.25 uA it reads 1.08, 1.04 and 1.16 at typ, slow and fast.
+at a lower current, gives the offset as a VT·ln ratio by construction. At 2.5 uA the peak read
+1.05, 1.25 and 1.15 at typ, slow and fast, and 1.68 at slow once the damper below was in, because
+at slow E2 leaves the preset above its final value. At 1.25 uA, with the damper, it reads 1.08,
+1.04 and 1.16.
 
 CB charged through MSL: a slow tail in the fast phase
 .....................................................
@@ -679,8 +681,8 @@ The timer's gates now hang on IBPT and NBT, behind 100 kohm and 1 pF, and the ki
 Channel charge of the switches: -0.3 to -1.3 % at the change
 ............................................................
 
-With MSL and MSR at 0.5 by 0.5 um and a 0.5 us ramp on GSL, IC stepped by -0.3, -1.3 and -0.5 % at
-typ, slow and fast, because the switches leave electrons on Q and CB as they open. Doubling CB and
+With MSL at 0.5 by 0.5 um, MSR at 0.5 to 2 um wide and a 0.5 us ramp on GSL, IC stepped by -0.3,
+-1.3 and -0.5 % at typ, slow and fast, because the switches leave electrons on Q and CB as they open. Doubling CB and
 Cf halved the step at slow but loaded E2 so that IC peaked at 2.95 times final at slow. A dummy
 MDM (0.42 um, source and drain on Q) whose gate GSLB rises as GSL falls takes the charge back.
 
@@ -692,8 +694,9 @@ near 250 MHz in QC, CC and M6 (79 mV at OUT, 0.2 mV at VB), which the iip3 bench
 250 MHz from the tones: floor_dbc read -49 dBc and IIP3 +2.9 dBm at typ at 20 MHz spacing, against
 +8.5 dBm for the stage alone. In fast mode RZ and CB damp E2 and the pulse dies away. Base
 resistors on QR, QC or QF did not stop it. 0.1 pF on OUT did, but cost 2.6 degrees of fast-loop
-margin and raised the wake peak at slow to 1.67; 5 kohm and 1 pF from E2 to VSS (RDE, CDE) damp
-it with no such cost.
+margin and raised the wake peak at slow to 1.67. 5 kohm and 1 pF from E2 to VSS (RDE, CDE) damp
+it for 0.1 degree of margin; they too raised the wake peak at slow (1.68 with QR at 2.5 uA), which
+QR at 1.25 uA brings back to 1.04.
 
 Fourth design: figures, and operating points at slow
 ....................................................
@@ -707,8 +710,8 @@ The design as it stands (commit abc0b19 on the branch servo4, schematic servo an
   (IC 0.7 and 1.8 % under its final value); IC after the change lies within 0.19 % of IC at 15 us
   at every corner.
 - stab, with the speed forced through the timer capacitor, at typ and fast (QR at 2.5 uA): 50.4
-  and 49.5 degrees at 2.93 and 2.77 MHz fast; 78.5 and 77.8 degrees at 10.2 kHz slow, with a loop gain of 0.0098
-  and 0.0097 at 1 MHz. With 2.5 uA in QR and no damper: supply idd_ma 0.855 at typ, null
+  and 49.5 degrees at 2.93 and 2.77 MHz fast; 78.5 and 77.8 degrees at 10.2 kHz slow, with a loop
+  gain of 0.0098 and 0.0097 at 1 MHz. With 2.5 uA in QR and no damper: supply idd_ma 0.855 at typ, null
   bias_error_pct +1.01 % at typ and +1.33 % at slow, modes and atest met at typ and slow, sequence
   met at slow and fast.
 - iip3 at typ, with the loop balanced for the tones by a current into the tied emitters during the
@@ -730,9 +733,9 @@ The design as it stands (commit abc0b19 on the branch servo4, schematic servo an
   (optran) gave the fast-mode margins at slow once (50.1 degrees at 3.21 MHz), and never the
   slow-mode one. In slow mode the only DC path to Q is the pseudo-resistor pair, which carries 20 pA
   at typ, 1.2 nA at fast and 25 fA at slow with 0.3 V across it (an operating point of the pair
-  alone), so the benches' 1 Tohm shunt on every node outweighs it at -40 C; with the shunt at
-  1000 Tohm, or 10 Gohm added across the pair in the bench, the operating point at slow still did
-  not converge.
+  alone), so the benches' 1 Tohm shunt on every node outweighs it at -40 C. With the shunt at
+  1000 Tohm (iip3 bench), or 10 Gohm added across the pair (stab and iip3 benches), the operating
+  point at slow still did not converge. These operating-point runs had QR at 2.5 uA.
 
 The design is not kept: three rows that CI judges at slow (the loop margins, start-up and the
 IIP3) cannot be measured with it. The next step is an operating point that converges at slow by
