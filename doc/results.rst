@@ -1661,17 +1661,22 @@ and emitter on VSS, and every dummy segment has its two heads on one net, so LVS
    * - lvs
      - 292 devices and 8 ports match the schematic
    * - pex
-     - 1,095 fF of wiring, capacitance only
+     - 1,082 fF of wiring, capacitance only
    * - core_ptat
      - within 5e-5 % of n VT ln(10) over 46 segments at typ, slow and fast (limit 1 %)
    * - faults
      - core_few_swapped caught by lvs (7 and 81 junctions against 8 and 80)
 
+Each diode-connected junction ties its collector strip to its base strip with two Metal1 bars
+0.325 um wide, 0.25 um from the 0.7 um emitter strip, over the 0.22 um that rule M1.e of the kit asks
+beside a line wider than 0.3 um over a run of more than 1 um. The kit's deck, as signoff runs it,
+reports no M1.e error on this layout. One KLayout space check of Metal1 on build/core/core.gds
+(0.22 um, projection metric, runs over 1 um), run outside CI, found no pair.
+
 core_ptat reads I1 of 37.02 uA at typ, 31.95 uA at slow and 43.02 uA at fast, with R1 at 358.6,
 319.5 and 371.6 ohm. The kit's junctions have an effective n of 1.025, 1.015 and 1.035 between the
 two current densities, so against VT ln(10) alone I1 is 2.5 %, 1.5 % and 3.5 % high. The run ended
-SIGNOFF FAIL on its lock check alone, because signoff/amebias.limits.toml differs from the locked
-copy in its first comment line.
+SIGNOFF PASS.
 
 The null bench with the extracted core, from a copy of signoff/amebias.toml that gives core its
 layout, read a bias error of +1.3027 % at typ against +1.3027 % on the schematic core. It took 2

@@ -66,9 +66,11 @@ proc npn {x y kind} {
         }
         diode - diode_up - diode_down {
             # Vias sit on the strips. Metal1 stubs leaving the kit cell put collector and base
-            # on the substrate node in Magic's extraction.
-            rect m1 [expr {$x+0.55}] [expr {$y-1.26}] [expr {$x+0.925}] [expr {$y+1.25}]
-            rect m1 [expr {$x-0.925}] [expr {$y-1.26}] [expr {$x-0.55}] [expr {$y+1.25}]
+            # on the substrate node in Magic's extraction. The side bars tie collector to base
+            # and keep 0.25 um from the 0.7 um emitter strip, over the 0.22 um that M1.e asks
+            # beside a line wider than 0.3 um.
+            rect m1 [expr {$x+0.6}] [expr {$y-1.26}] [expr {$x+0.925}] [expr {$y+1.25}]
+            rect m1 [expr {$x-0.925}] [expr {$y-1.26}] [expr {$x-0.6}] [expr {$y+1.25}]
             if {$kind eq "diode_up"} {
                 via1 $x [expr {$y+1.13}]
                 rect m2 [expr {$x-0.15}] [expr {$y+1.03}] [expr {$x+0.15}] [expr {$y+2.45}]
