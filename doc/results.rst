@@ -15,16 +15,42 @@ the present design are from the present one.
 Whole sign-off run of the present design
 ----------------------------------------
 
-``bash .ci/run`` on a clean clone of commit d5ba2d9 (extracted core, the repaired I2 copy, the
-shortened benches), with a copy of the specification's lock beside it and an empty HOME, took
-23 minutes 28 seconds of wall time and 102.3 CPU-minutes (user 6138 s, system 44 s, from
-``/usr/bin/time`` around the script) while up to five other simulations shared the machine.
-pytest passed 181 cases, signoff/core.toml ended SIGNOFF PASS (lock, DRC, LVS, its row and the
-layout fault), and signoff/amebias.toml ended SIGNOFF PASS with LOCK PASS, 32 of 32 spec items met
-(the spec group took 1223 s) and faults 3 of 3 caught (105 s). The stretch rows iip3_high
-(+0.74 dBm) and model_iip3_flat (6.38 dB) were missed and gate nothing. The README's table gives
-its figures, and the commits after it change only documents, the committed model parameter file
-and signoff/pending.
+``bash .ci/run`` on a clean clone of commit 2134c5a (extracted core with the M1.e spacing at the
+diodes' side bars, the repaired I2 copy, the shortened benches), with a copy of the specification's
+lock beside it and an empty HOME, ran twice on one machine of 8 cores at 2.0 GHz with nothing else
+running. Both runs ended the same: pytest passed 181 cases, signoff/core.toml ended SIGNOFF PASS
+(lock, DRC, LVS, its row and the layout fault), and signoff/amebias.toml ended SIGNOFF PASS with
+LOCK PASS, 32 of 32 spec items met and faults 3 of 3 caught. The stretch rows iip3_high
+(+0.87 dBm) and model_iip3_flat (6.38 dB) were missed and gate nothing. The README's table gives
+the first run's figures; the second gave the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU (user and system, from ``/usr/bin/time`` around the script)
+     - spec group
+     - faults group
+   * - all 8 cores
+     - 29 min 34 s
+     - 164.5 CPU-minutes (9811 s and 58 s)
+     - 1473 s
+     - 209 s
+   * - ``taskset -c 0,1``, 2 cores
+     - 86 min 47 s
+     - 169.1 CPU-minutes (10088 s and 57 s)
+     - 4838 s
+     - 286 s
+
+Both are over the 120 CPU-minutes that .ci/run is held to, so that it fits a machine of 2 cores;
+the 2-core run still ended inside the 120-minute stop. From the run folders' file times in the 2-core run
+(two simulations at a time, so about one core each), iip3 took about 59 minutes for its three
+corners, the null bench about 44 minutes for its 33 runs (three corners and 30 mismatch samples),
+startup 11, supply, modes and sequence about 7.5 each, wake 7, stab 6 and atest 6. The same benches
+took 99 to 102 CPU-minutes in the clean-clone runs of commits d5ba2d9 and 60d9201. On this machine
+the null bench alone at typ took 56 CPU-seconds, as recorded below, while an iip3 corner took about
+20 minutes against the 11.4 CPU-minutes recorded below.
 
 The earlier design's clean-clone runs (commits c95bbaa, 16645d0 and eba1659) took 41 minutes
 44 seconds, 35 minutes 26 seconds and 35 minutes 56 seconds, with the review's estimate of about

@@ -29,7 +29,9 @@ bench simulates its extraction; the stage and the other blocks are schematic. `s
 signoff/core.toml` passes DRC, LVS, its own row and its layout fault on the drawn core. The
 figures below are from `bash .ci/run` on a clean clone of this design (extracted core), which ended
 SIGNOFF PASS on both configurations with every binding and project row met and the two stretch
-rows missed, in 16 minutes and 90 CPU-minutes (commit 0a80491); the typ, slow and fast split is that run's.
+rows missed (commit 2134c5a; 30 minutes and 164 CPU-minutes on 8 cores, 87 minutes and 169
+CPU-minutes on 2, over the 120 CPU-minutes that CI is held to); the typ, slow and fast split is that
+run's.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -38,7 +40,7 @@ rows missed, in 16 minutes and 90 CPU-minutes (commit 0a80491); the typ, slow an
 | npn_vce | ≤ 1.5 V | 1.18 V | 1.07 V | 1.30 V | met |
 | iip3_typ, iip3 (tones 20 MHz apart) | ≥ 0 dBm typ, ≥ -5 dBm | +0.87 dBm | -2.20 dBm | +0.57 dBm | met |
 | the same, stage alone at the IP's VB (recorded) | | +8.51 dBm | +4.37 dBm | +9.54 dBm | loss 6.6 to 9.0 dB |
-| iip3_high (stretch) | ≥ +10 dBm | +0.74 dBm | | | missed, gates nothing |
+| iip3_high (stretch) | ≥ +10 dBm | +0.87 dBm | | | missed, gates nothing |
 | atest_r1, atest_ic_shift | ±10 %, ±1 % | -0.31 %, 0 % | -0.35 % | -0.20 % | met |
 | wake | ≤ 1 us at slow | | 0.826 us | | met |
 | wake_peak (project) | ≤ 1.3 | 1.14 | 1.12 | 1.17 | met |
