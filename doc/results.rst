@@ -1704,9 +1704,11 @@ core_ptat reads I1 of 37.02 uA at typ, 31.95 uA at slow and 43.02 uA at fast, wi
 two current densities, so against VT ln(10) alone I1 is 2.5 %, 1.5 % and 3.5 % high. The run ended
 SIGNOFF PASS.
 
-The null bench with the extracted core, from a copy of signoff/amebias.toml that gives core its
-layout, read a bias error of +1.3027 % at typ against +1.3027 % on the schematic core. It took 2
-minutes 21 seconds against 1 minute 20 seconds.
+On the first drawn core (commit 37efc93), the null bench with the extracted core, from a copy of
+signoff/amebias.toml that gives core its layout, read a bias error of +1.3027 % at typ against
++1.3027 % on the schematic core. It took 2 minutes 21 seconds against 1 minute 20 seconds. On the
+present layout, ``signoff sim signoff/amebias.toml null --corner typ --samples 0`` with the
+extracted core reads +1.2056 %; the schematic core was not rerun beside it.
 
 Control logic
 -------------
