@@ -16,7 +16,7 @@ README's results table.
 
 ![IC after PD falls at slow with the 2 % band, extracted core and schematic stage, make wake on commit 7f85110](wake_slow.png)
 
-![The drawn core: both stacks, the replica and every R1 segment in common centroid, layout/core.tcl (make core-png)](core_layout.png)
+![The drawn core: both stacks, the replica and every R1 segment in common centroid, layout/core.tcl, drawn by make core-png from the GDS of commit 2134c5a](core_layout.png)
 
 The plots are drawn by doc/plots.py (make plots) from the runs named in their captions. The bias
 error plot adds a curve of the Python model when build/model_temps.csv exists, and its legend then
