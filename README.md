@@ -68,8 +68,8 @@ The mismatch split, injection runs, crossings, wake attempts, IIP3 against tone 
 the stage alone, VB's impedance, the base network attempts, the model's sweeps and the layout are
 recorded in doc/results.rst. Only SIGNOFF PASS is signed off. What is not met or not built stands in
 signoff/pending, which CI prints: the stretch rows, the servo's slow mode and stiff feed, IIP3 at
-2 MHz, and two crossing cases (the wake peak at two crossings, the drift of the iip3 run at 2 MHz at
-one).
+2 MHz, two crossing cases (the wake peak at two crossings, the drift of the iip3 run at 2 MHz at
+one), and CI's own length, over its budget of 120 CPU-minutes.
 
 ## Running it
 
